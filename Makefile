@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/cosim.mk
 
-.PHONY: all deps test typical signoff pending clean
+.PHONY: all deps test typical signoff pending plots crossings layout clean
 
 all: cosim
 
@@ -23,14 +23,29 @@ test: deps all
 	$(PYTHON) -m pytest -q tests
 
 # --------------------------------------------------------------------------
+# Layout of the drawn core
+# --------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+DRAWN      := dorms_avg dorms_out dorms_sq
+
+layout:
+	@mkdir -p build/layout doc/figures
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/$$cell.py build/layout/$$cell.gds || exit $$?; \
+	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
+	    -rd gds=build/layout/$$cell.gds -rd png=doc/figures/layout_$$cell.png || exit $$?; \
+	done
+
+# --------------------------------------------------------------------------
 # Simulation and sign-off
 # --------------------------------------------------------------------------
 
 # whole macro reading a sine and a trapezoid at the typical corner
-typical: deps all
+typical: deps all layout
 	$(SIGNOFF) sim signoff/dorms.toml whole_rms --corner tt
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit $$?; \
@@ -39,6 +54,20 @@ signoff: all
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# --------------------------------------------------------------------------
+# Studies outside the sign-off
+# --------------------------------------------------------------------------
+
+# datasheet figures from the last sign-off run in build/signoff/dorms
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m dorms.plots build/signoff/dorms doc/figures
+
+# block benches and the macro at the six corner crossings, one run each;
+# CROSSINGS="ss_hot ff_cold" runs some of them
+crossings: deps all
+	$(PYTHON) benches/crossings/table.py $(if $(CROSSINGS),--corners $(CROSSINGS))
 
 clean:
 	rm -rf build

@@ -20,7 +20,7 @@ RSN   SN    INN   50
 * device under test, output current sensed into the squarer
 XGM   INP   INN   GMO   IBIAS VDDG  0     dorms_gm
 VSQ   GMO   SQIN  0
-XSQ   SQIN  ISA   V1    MID   REP   IBIAS VDDA  0     dorms_sq
+XSQ   SQIN  ISA   V1    MID   REP   SQR   IBIAS VDDA  0     dorms_sq
 
 * squarer bias, Ib = 70 uA sunk at V1 (14 units)
 XMIB  V1    IBIAS 0     0     sg13_hv_nmos w=70u l=2u ng=14

@@ -15,10 +15,10 @@ RREF  VDDA  IBIAS 1g
 .include benches/common/sine.inc
 .include benches/common/detector.inc
 
-.options method=gear reltol=1e-4
+* read over the last microsecond
 .control
 save v(vout)
-tran 0.5n 7u 0 1n
+tran 2n 5u 0 2n
 wrdata ripple.txt v(vout)
 .endc
 .end

@@ -18,19 +18,20 @@ RSP   SPO   INP   50
 RSN   SN    INN   50
 
 * transconductor and servo sum at SQIN, current into the squarer sensed
+* VINJ sits in series with the servo's pin, the high-impedance side, and the loop gain is read across
+* it. The loop is not opened at MID, because the servo's tail copies Ib from MID and an injection
+* there would move the tail as well.
 XGM   INP   INN   GMO   IBIAS VDDA  0     dorms_gm
 VGO   GMO   SUM   0
-XSV   SUM   MIDS  IBIAS VDDA  0     dorms_servo
+XSV   SVP   SQR   MID   IBIAS VDDA  0     dorms_servo
+VINJ  SVP   SUM   dc 0  ac 1
 VSQ   SUM   SQIN  0
-XSQ   SQIN  ISA   V1    MID   REP   IBIAS VDDA  0     dorms_sq
+XSQ   SQIN  ISA   V1    MID   REP   SQR   IBIAS VDDA  0     dorms_sq
 
-* loop opened for AC at the servo's MID input, closed at DC
-LBRK  MID   MIDS  1e6
-CINJ  MIDS  ACIN  1
-VAC   ACIN  0     dc 0 ac 1
-
-* squarer bias, Ib = 70 uA sunk at V1 (14 units)
-XMIB  V1    IBIAS 0     0     sg13_hv_nmos w=70u l=2u ng=14
+* squarer bias sunk at V1, 70 uA from 14 units unless changed below
+.param ibw = 70u ibl = 2u
+VIB   V1    V1S   0
+XMIB  V1S   IBIAS 0     0     sg13_hv_nmos w={ibw} l={ibl}
 
 * ISA and REP held at the averaging diode voltage, 16 units each
 XDA1  ISA ISA 0 0 sg13_hv_nmos w=10u l=2u
@@ -92,19 +93,55 @@ end
 print residual_ua residual_10ua_ua range_pos range_neg range_ua
 alter VOS dc = 0
 
-* loop gain from the closed-loop response to MID, T = H/(1 - H)
-save v(SQIN) v(MIDS)
-ac dec 40 10 100meg
-let h = v(SQIN)/v(MIDS)
-let t = h/(1 - h)
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf_hz when tmag=0
-meas ac ph_ugf find tph when tmag=0
-meas ac t_dc_db find tmag at=10
-let ugf_khz = ugf_hz/1e3
-let phase_margin_deg = 180 + ph_ugf
-print ugf_khz phase_margin_deg t_dc_db
+* loop gain across the injection, T = -v(SUM)/v(SVP)
+* Ib of 70 uA (100 mV peak) first, then zero input, 20 mV and 200 mV peak.
+save v(SUM) v(SVP) i(VIB)
+foreach level 1 2 3 4
+  if $level = 2
+    alterparam ibw = 0.5u
+    alterparam ibl = 10u
+    reset
+  end
+  if $level = 3
+    alterparam ibw = 14u
+    alterparam ibl = 2u
+    reset
+  end
+  if $level = 4
+    alterparam ibw = 141u
+    alterparam ibl = 2u
+    reset
+  end
+  op
+  let ib = i(VIB)*1e6
+  set ib_$level = $&ib
+  ac dec 40 10 100meg
+  let t = -v(SUM)/v(SVP)
+  let tmag = db(t)
+  let tph = 180/pi*cph(t)
+  let ugf_hz = 0
+  let ph_ugf = 0
+  meas ac ugf_hz when tmag=0
+  meas ac ph_ugf find tph when tmag=0
+  meas ac t_dc_db find tmag at=10
+  let ugf_khz = ugf_hz/1e3
+  let pm = 180 + ph_ugf
+  set ugf_$level = $&ugf_khz
+  set pm_$level = $&pm
+  destroy all
+end
+echo "ib_ua = $ib_1"
+echo "ugf_khz = $ugf_1"
+echo "phase_margin_deg = $pm_1"
+echo "ib_zero_ua = $ib_2"
+echo "ugf_zero_khz = $ugf_2"
+echo "phase_margin_zero_deg = $pm_2"
+echo "ib_20mv_ua = $ib_3"
+echo "ugf_20mv_khz = $ugf_3"
+echo "phase_margin_20mv_deg = $pm_3"
+echo "ib_200mv_ua = $ib_4"
+echo "ugf_200mv_khz = $ugf_4"
+echo "phase_margin_200mv_deg = $pm_4"
 
 .endc
 .end

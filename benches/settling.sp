@@ -16,10 +16,10 @@ RREF  VDDA  IBIAS 1g
 .include benches/common/sine.inc
 .include benches/common/detector.inc
 
-.options method=gear reltol=1e-4
+* final reading over the last microsecond
 .control
 save v(vout)
-tran 0.5n 10u 0 1n
+tran 2n 8u 0 2n
 wrdata settling.txt v(vout)
 .endc
 .end

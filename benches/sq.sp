@@ -27,7 +27,7 @@ VPR  REP  REPD 0
 XNA  ISAD ISAD 0 0 sg13_hv_nmos w=10u l=4u m=17
 XNR  REPD REPD 0 0 sg13_hv_nmos w=10u l=4u m=16
 
-XDUT SQIN ISA V1 MID REP IBIAS VDDA 0 dorms_sq
+XDUT SQIN ISA V1 MID REP SQR IBIAS VDDA 0 dorms_sq
 
 .control
 * replica excess over the main pedestal at zero input, positive by design

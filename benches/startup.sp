@@ -15,10 +15,10 @@ RREF  VDDA  IBIAS 1g
 .include benches/common/sine.inc
 .include benches/common/detector.inc
 
-.options method=gear reltol=1e-4
+* final reading over the last microsecond
 .control
 save v(vout) v(vdda)
-tran 0.5n 22u 0 1n uic
+tran 2n 22u 0 2n uic
 wrdata startup.txt v(vout) v(vdda)
 .endc
 .end

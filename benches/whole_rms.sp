@@ -23,17 +23,17 @@ RSN   SN    INN   50
 
 .include benches/common/detector.inc
 
-.options method=gear reltol=1e-4
+* each shape read over the last microsecond
 .control
 save v(vout) v(sp) v(sn)
-tran 0.5n 7u 0 1n
+tran 2n 6u 0 2n
 let vin = v(sp) - v(sn)
 wrdata whole_rms_sine.txt v(vout) vin
 destroy all
 alterparam sine = 0
 alterparam trapezoid = 0.1
 reset
-tran 0.5n 7u 0 1n
+tran 2n 6u 0 2n
 let vin = v(sp) - v(sn)
 wrdata whole_rms_trapezoid.txt v(vout) vin
 .endc

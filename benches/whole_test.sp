@@ -17,16 +17,18 @@ RSP   CM    INP   50
 RSN   CM    INN   50
 
 * tester currents, 1 Gohm sources
-* The threshold is 0.8 of the test current for the 25 and 100 uA levels and
-* 1.25 for the 50 uA level, so the expected pass bits are 1, 0, 1. Its steps
-* fall inside the 128-cycle wait of the next level.
-ITEST VDDA  ITEST pwl(0 0 20n 25u)
+* Both currents flow from the start, as in the other test-mode benches, so
+* the operating point converges with TEN low. The threshold is 0.8 of the
+* test current for the 25 and 100 uA levels and 1.25 for the 50 uA level,
+* so the expected pass bits are 1, 0, 1. Its steps fall inside the 128-cycle
+* wait of the next level.
+ITEST VDDA  ITEST 25u
 RTEST VDDA  ITEST 1g
-ITH   VDDA  ITH   pwl(0 0 20n 20u 15u 20u 15.02u 31.25u 28.6u 31.25u 28.62u 20u)
+ITH   VDDA  ITH   pwl(0 20u 7.6u 20u 7.62u 31.25u 14.4u 31.25u 14.42u 20u)
 RTH   VDDA  ITH   1g
 
-* tester clock 10 MHz and test enable
-VCLK  CLKS  0     pulse(0 {vddd} 50n 1n 1n 49n 100n)
+* tester clock 20 MHz, the sequencer's rated rate, and test enable
+VCLK  CLKS  0     pulse(0 {vddd} 50n 1n 1n 24n 50n)
 RCLK  CLKS  TCLK  50
 VEN   ENS   0     pwl(0 0 300n 0 301n {vddd})
 REN   ENS   TEST_EN 1k
@@ -59,14 +61,21 @@ CP1   PASS1 0     50f
 CP2   PASS2 0     50f
 CDN   DONE  0     50f
 
+* ngspice cuts trtol to 1 when XSPICE devices are present, which nearly
+* doubles the run time of this bench. The default of 7 is restored here
+* because the figures are settled pass bits, and at tt they agreed with a
+* run at trtol 1.
+.options xtrtol=7
+
+* The third level's decisions end at 20.85 us.
 .control
 save v(pass0) v(pass1) v(pass2) v(done) v(vddd)
-tran 0.5n 42u 0 1n
-meas tran p0 find v(pass0) at=41.9u
-meas tran p1 find v(pass1) at=41.9u
-meas tran p2 find v(pass2) at=41.9u
-meas tran dn find v(done) at=41.9u
-meas tran vd find v(vddd) at=41.9u
+tran 1n 21.2u 0 1n
+meas tran p0 find v(pass0) at=21.1u
+meas tran p1 find v(pass1) at=21.1u
+meas tran p2 find v(pass2) at=21.1u
+meas tran dn find v(done) at=21.1u
+meas tran vd find v(vddd) at=21.1u
 * an undefined bit sits at mid supply and counts as wrong either way
 let high = 0.9*vd
 let low = 0.1*vd

@@ -15,7 +15,6 @@ RREF  VDDA  IBIAS 1g
 .include benches/common/sine.inc
 .include benches/common/detector.inc
 
-.options method=gear reltol=1e-4
 .control
 save v(vout)
 tran 10n 2.01m 0 1u uic

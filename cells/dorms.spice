@@ -6,8 +6,8 @@
 
 * signal path
 XGM    INP INN SQIN IBIAS VDDA VSS                     dorms_gm
-XSERVO SQIN MID IBIAS VDDA VSS                         dorms_servo
-XSQ    SQIN ISA V1 MID REP IBIAS VDDA VSS              dorms_sq
+XSERVO SQIN SQR MID IBIAS VDDA VSS                     dorms_servo
+XSQ    SQIN ISA V1 MID REP SQR IBIAS VDDA VSS          dorms_sq
 XAVG   ISA REP V1 IBO VSS                              dorms_avg
 XFLOOR ISA IBIAS VDDA VSS                              dorms_floor
 XOUT   IBO VOUT VTAP VREP VREPTAP VDDA VSS             dorms_out

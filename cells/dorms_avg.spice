@@ -67,8 +67,4 @@ XCAV1 ISA VSS cap_cmim w=58u l=58u   ; 5 pF each
 XCAV2 ISA VSS cap_cmim w=58u l=58u   ; 5 pF each
 XCAV3 ISA VSS cap_cmim w=58u l=58u   ; 5 pF each
 XCAV4 ISA VSS cap_cmim w=58u l=58u   ; 5 pF each
-
-* wire-load estimates
-CW1 REP VSS 50f
-CW2 IBO VSS 30f
 .ends dorms_avg

@@ -3,13 +3,13 @@
 * ==========================================================================
 .subckt dorms_out IBO VOUT VTAP VREP VREPTAP VDDA VSS
 
-* cascoded mirror, 1.04 to 1
-* The copy is 4% wider to restore the gain that the squarer's low-level
+* cascoded mirror, 1.025 to 1
+* The copy is 2.5% wider to restore the gain that the squarer's low-level
 * correction takes at 100 uA, where the trip row is judged.
 XP1  G1   G1   VDDA VDDA sg13_hv_pmos w=80u   l=2u ng=8   ; diode, 160 um2 for 0.5% matching
 XP1C IBO  IBO  G1   G1   sg13_hv_pmos w=80u   l=2u ng=8   ; cascode diode, sets the copy's drain
-XP2  D2   G1   VDDA VDDA sg13_hv_pmos w=83.2u l=2u ng=8   ; copy into the load
-XP2C VOUT IBO  D2   D2   sg13_hv_pmos w=83.2u l=2u ng=8   ; cascode, holds D2 at G1
+XP2  D2   G1   VDDA VDDA sg13_hv_pmos w=82u   l=2u ng=8   ; copy into the load
+XP2C VOUT IBO  D2   D2   sg13_hv_pmos w=82u   l=2u ng=8   ; cascode, holds D2 at G1
 
 * load, 9 units, tap at 3
 XRL1 VOUT NL8  VSS rppd w=2u l=5.8u
@@ -40,8 +40,4 @@ XCO2 VOUT VSS cap_cmim w=63u l=63u   ; 6 pF
 * tap filters, equal so the comparator's kickback lands alike on both inputs
 XCT1 VTAP    VSS cap_cmim w=36.5u l=36.5u   ; 2 pF
 XCT2 VREPTAP VSS cap_cmim w=36.5u l=36.5u   ; 2 pF
-
-* wire-load estimates
-CW1  IBO  VSS 30f
-CW2  VREP VSS 30f
 .ends dorms_out

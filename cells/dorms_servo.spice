@@ -1,43 +1,66 @@
 * ==========================================================================
 * dorms_servo.spice  offset servo, gm-C integrator into SQIN
 * ==========================================================================
-.subckt dorms_servo SQIN MID IBIAS VDDA VSS
+.subckt dorms_servo SQIN REF MID IBIAS VDDA VSS
 
-* tail and output sink
-XMT   TS    IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; bias unit, 5 uA tail
-XMS1  SQIN  IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; 4 bias units sink 20 uA, the centre of the range
-XMS2  SQIN  IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u
-XMS3  SQIN  IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u
-XMS4  SQIN  IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u
+* tail from a copy of Ib
+* The squarer's conductance at SQIN follows Ib, so the tail does too. The loop gain then stays
+* within a small range from zero input to 200 mV instead of following 1/g(SQIN).
+XMI   TD    MID   VDDA VDDA sg13_hv_pmos w=5u   l=1u         ; Ib/8, density of the bias pair's M6
+XMTD  TD    TD    VSS  VSS  sg13_hv_nmos w=4u   l=8u         ; tail diode
+XMT   TS    TD    VSS  VSS  sg13_hv_nmos w=4u   l=8u         ; tail, 1:1 with XMTD
 
 * sense resistor
-* The input pair is large for offset. Fed through about 520 kohm, its gate
-* capacitance stays off SQIN above 1 MHz and SQIN sees only this resistance.
-XRS1  SQIN  RS1   VSS       rppd         w=0.5u l=100u       ; 10 segments of about 52 kohm
-XRS2  RS1   RS2   VSS       rppd         w=0.5u l=100u
-XRS3  RS2   RS3   VSS       rppd         w=0.5u l=100u
-XRS4  RS3   RS4   VSS       rppd         w=0.5u l=100u
-XRS5  RS4   RS5   VSS       rppd         w=0.5u l=100u
-XRS6  RS5   RS6   VSS       rppd         w=0.5u l=100u
-XRS7  RS6   RS7   VSS       rppd         w=0.5u l=100u
-XRS8  RS7   RS8   VSS       rppd         w=0.5u l=100u
-XRS9  RS8   RS9   VSS       rppd         w=0.5u l=100u
-XRS10 RS9   SENSE VSS       rppd         w=0.5u l=100u
+* Fed through about 210 kohm, the input pair's gate capacitance stays off SQIN at the IF. The
+* resistor's body is held at BOOT, which follows SQIN, so its own capacitance is bootstrapped.
+XRS1  SQIN  RS1   BOOT      rppd         w=0.5u l=100u       ; 4 segments of about 52 kohm
+XRS2  RS1   RS2   BOOT      rppd         w=0.5u l=100u
+XRS3  RS2   RS3   BOOT      rppd         w=0.5u l=100u
+XRS4  RS3   SENSE BOOT      rppd         w=0.5u l=100u
+
+* reference resistor
+* The same chain sits in front of the reference input, so a fast move of SQR after a level step
+* reaches both inputs with the same lag and the integrator sees no transient difference.
+XRR1  REF   RR1   REF       rppd         w=0.5u l=100u
+XRR2  RR1   RR2   REF       rppd         w=0.5u l=100u
+XRR3  RR2   RR3   REF       rppd         w=0.5u l=100u
+XRR4  RR3   SENSER REF      rppd         w=0.5u l=100u
+
+* bootstrap follower
+XMF   VDDA  SQIN  BOOT VSS  sg13_hv_nmos w=2u   l=0.5u       ; small for SQIN, 10 uA
+XMFS1 BOOT  IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; bias unit, 5 uA
+XMFS2 BOOT  IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; bias unit, 5 uA
 
 * sense OTA, SQIN on the diode side so a rise of SQIN raises VC
-XMA   DN    SENSE TS   VSS  sg13_hv_nmos w=8u   l=80u        ; 640 um2 for offset, long so gm stays near 10 uS
-XMB   VC    MID   TS   VSS  sg13_hv_nmos w=8u   l=80u        ; as XMA, gate input keeps MID unloaded
-XMLA  DN    DN    VDDA VDDA sg13_hv_pmos w=16u  l=20u        ; 320 um2, strong inversion so its offset share is small
-XMLB  VC    DN    VDDA VDDA sg13_hv_pmos w=16u  l=20u        ; as XMLA
+XMA   DN    SENSE TS   VSS  sg13_hv_nmos w=8u   l=80u        ; 640 um2 for offset
+XMB   VC    SENSER TS  VSS  sg13_hv_nmos w=8u   l=80u        ; as XMA
+XMLA  DN    DN    VDDA VDDA sg13_hv_pmos w=8u   l=10u        ; small area keeps the mirror pole above the crossover at low Ib
+XMLB  VC    DN    VDDA VDDA sg13_hv_pmos w=8u   l=10u        ; as XMLA
 
 * integrating capacitor
-XCI   VDDA  VC    cap_cmim w=36u l=36u                       ; about 2 pF, unity gain near 30 kHz at Ib 70 uA
+XCI   VDDA  VC    cap_cmim w=36u l=36u                       ; about 2 pF, crossover 60 to 90 kHz from 20 to 200 mV
 
-* output source
-XMO   SQIN  VC    VDDA VDDA sg13_hv_pmos w=64u  l=10u ng=8   ; density of XMLA at 20 uA, so VC sits at DN with zero net output
+* output source and sink
+XMO   SQIN  VC    VDDA VDDA sg13_hv_pmos w=2u   l=0.5u       ; narrow for SQIN, 25 uA at the centre of the range
+XMS1  SK    IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; 5 bias units sink 25 uA, the centre of the range
+XMS2  SK    IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u
+XMS3  SK    IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u
+XMS4  SK    IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u
+XMS5  SK    IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u
+XMSC  SQIN  VBC   SK   VSS  sg13_hv_nmos w=3u   l=0.5u       ; cascode keeps the sink off SQIN
+
+* sink cascode bias
+XMBN  VBP   IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; bias unit, 5 uA
+XMBP  VBP   VBP   VDDA VDDA sg13_hv_pmos w=4u   l=2u
+XMBQ  VBC   VBP   VDDA VDDA sg13_hv_pmos w=4u   l=2u         ; 5 uA into the stack below
+XMBC  VBC   VBC   VBD  VSS  sg13_hv_nmos w=0.75u l=0.5u      ; density of XMSC
+XMBD  VBD   VBD   VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; holds SK near 0.8 V
 
 * wire-load estimates
 CW1   VC    VSS   10f
 CW2   DN    VSS   10f
 CW3   SENSE VSS   10f
+CW6   SENSER VSS  10f
+CW4   SQIN  VSS   2f                                         ; short stub to the squarer
+CW5   BOOT  VSS   60f                                        ; n-well under the sense resistor
 .ends dorms_servo

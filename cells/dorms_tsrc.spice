@@ -93,11 +93,11 @@ XMSH4  VREP   SEL2B HP4   VDDA  sg13_hv_pmos w=10u l=0.4u      ; same as the tes
 * The SQIN path needs CHOP and TEN in series, and the dump path takes the current whenever it is off, so
 * neither copy is ever left without a drain.
 XMCP1  PS     CHOPB PT1   VDDA  sg13_hv_pmos w=10u l=0.4u      ; PMOS copy into SQIN while CHOP is high
-XMCP2  PT1    TENB  SQIN  VDDA  sg13_hv_pmos w=10u l=0.4u      ; series enable, blocks SQIN with TEN low
+XMCP2  PT1    TENB  SQIN  VDDA  sg13_hv_pmos w=4u  l=0.4u ng=2 ; series enable, shared drain on SQIN, 4 um for a few fF
 XMCP3  PS     CHOP  DUMPP VDDA  sg13_hv_pmos w=10u l=0.4u      ; dump while CHOP is low
 XMCP4  PS     TEN   DUMPP VDDA  sg13_hv_pmos w=10u l=0.4u      ; dump while TEN is low
 XMCN1  NS     CHOPB NT1   VSS   sg13_hv_nmos w=5u  l=0.45u     ; NMOS copy out of SQIN while CHOP is low
-XMCN2  NT1    TEN   SQIN  VSS   sg13_hv_nmos w=5u  l=0.45u     ; series enable, blocks SQIN with TEN low
+XMCN2  NT1    TEN   SQIN  VSS   sg13_hv_nmos w=4u  l=0.45u ng=2 ; series enable, shared drain on SQIN, 4 um for a few fF
 XMCN3  NS     CHOP  DUMPN VSS   sg13_hv_nmos w=5u  l=0.45u     ; dump while CHOP is high
 XMCN4  NS     TENB  DUMPN VSS   sg13_hv_nmos w=5u  l=0.45u     ; dump while TEN is low
 
@@ -106,7 +106,7 @@ XMDN   DUMPN  DUMPN VDDA  VDDA  sg13_hv_pmos w=40u l=1u ng=4   ; copy of the squ
 XMDP   DUMPP  DUMPP VSS   VSS   sg13_hv_nmos w=10u l=1u        ; about 1.2 V at 100 uA, low enough that the P cascode stays saturated
 
 * wire-load estimates
-CW1    SQIN   VSS   30f
+CW1    SQIN   VSS   5f                                            ; short stub, the switches sit beside the squarer
 CW2    PS     VSS   20f
 CW3    NS     VSS   20f
 CW4    VREP   VSS   20f

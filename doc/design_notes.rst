@@ -102,3 +102,61 @@ step too small in the servo's sense resistor. A 1 Tohm shunt on every node
 fixed the conformance seeds but not two trip seeds. A 10 Gohm shunt, set in
 the sign-off configuration, made all four slow seeds tried converge in both
 benches.
+
+1.10 Miller capacitance of M3
+-----------------------------
+
+M3's drain cascode held D3 at V1 plus the cascode's VSG at I2, so D3 swung
+against SQIN by about the same amount and doubled M3's gate-drain capacitance
+on SQIN. M3 and M3r now drain straight into ISA and REP. Both nodes sit at the
+array diode's voltage, so M3's Early error is the same in the main squarer and
+the replica and cancels in the pedestal. What remains of it is a gain error of
+the squared term. The SQIN pole at 70 uA (sq bench, tt) rose from 374 to
+458 MHz, and conformance at tt did not move by more than 0.8 %.
+
+1.11 Servo reference and the tail after a level step
+----------------------------------------------------
+
+The servo nulled V(SQIN) - V(MID). M4 in the bias pair is a diode, while M1
+drains at ISA, so at zero input SQIN does not sit at MID. The difference grows
+with the inversion level and with drain-induced barrier lowering, and the
+servo answered it with a DC current into SQIN that read as signal. With
+squarer devices of 0.5 um length the fast corner read +10 to +13 % at 20 mV
+and +7 % at 40 mV, and +1.1 % and +0.6 % with the servo removed (scratch
+three-level testbench, schematic, no mismatch). The servo now compares SQIN
+with SQR, the replica's input node, which has the same drain voltages. The
+low-level correction was split into two equal halves (on the replica's M1r
+gate and on its M2r and M3r gates) so that it no longer shifts SQR. The same
+testbench then read -2.6 to +1.0 % at 20 mV and -1.1 to +1.0 % at 40 mV over
+the three corners.
+
+1.12 Conformance at 100 MHz, three attempts
+-------------------------------------------
+
+The project rows conformance_100mhz_40_200 (5 %) and conformance_100mhz_20
+(10 %) are still missed. The attempts are listed below. Every figure is from
+the hf bench, normalised at 100 mV and 10 MHz, on the schematic unless said.
+
+1. M3's cascode removed, squarer devices kept at 40u/1u. At fast the loop
+   collapsed toward its floor at 20 mV (-89 %) and read -46 % at 40 mV and
+   -10 % at 100 mV. The input pole falls with Ib, so a lower reading lowers
+   the pole further, and below about 20 mV at 100 MHz the loop has a second
+   equilibrium near its floor.
+2. Squarer devices of 80u/0.5u (the same 40 um²), with the correction
+   retuned. At fast this read -8.4 % at 20 mV and -5.0 % at 40 mV, but most of
+   that was a servo error that also lifted the 10 MHz reading at 20 mV by
+   +13 to +17 % (note 1.11). With the servo fixed the same devices read
+   -26 % and -7.5 %. Ten fast seeds of the 10 MHz conformance then spread
+   the untrimmed gain with a sigma of 13 % and read up to 24 % at 20 mV,
+   because the short devices have a much larger pedestal mismatch. The
+   devices went back to 40u/1u.
+3. The transconductor's output devices, the servo and the test source cut to
+   about 40, 10 and 10 fF on SQIN, Cz cut to 2 x 38 fF, 40u/1u squarer
+   devices, extracted core. The best figures are 8.4 % (slow), 10.1 % (tt)
+   and 12.7 % (fast) at 40 mV, and 21.7 %, 24.6 % and 30.0 % at 20 mV.
+
+With these devices the squarer's own capacitance is about 275 fF, and its
+input conductance at 14 uA is 0.36 to 0.44 mS, so 20 mV cannot reach 100 MHz
+without a smaller squarer. Exchanging the roles of the main and replica
+squarers, so that their mismatch is averaged in Cav, is the next step. It
+would make devices of about 10 um² usable.

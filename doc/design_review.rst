@@ -196,3 +196,114 @@ the circuit.
        Their ratio error is a gain error of the loop.
      - conformance rows and trip_100ua at the slow corner. ``make
        crossings`` (ff at 3.0 V).
+
+3. Review of the first cut
+==========================
+
+The first cut was measured with benches of the schematic beside the landed
+cells, and the revised plan was then read again. F1 to F7 come from those
+measurements and V1 to V5 from the reading of the revised plan. The table
+gives each finding in the same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1. SQIN capacitance
+     - Conformance at 100 MHz away from 100 mV. SQIN carried 0.52 to
+       0.58 pF, so the input pole at 14 uA lay at 80 to 105 MHz. After a
+       10 MHz pre-settle 20 mV read -35 % (slow) and -58 % (fast), and
+       100 mV read -6.3 % at tt and -10.5 % at fast against 10 MHz.
+     - serious
+     - M3's cascode is removed, so its Miller capacitance leaves SQIN. The transconductor's output devices, the servo and the test source were cut to about 40, 10 and 10 fF on SQIN, and the drawn SQIN wiring is 46 fF. 100 mV at 100 MHz is then within 5 % at every corner on the extracted core. 20 and 40 mV at 100 MHz still miss (see the design notes), and their rows stay pending.
+     - conformance_100mhz_40_200 and conformance_100mhz_20 at every corner.
+       added_error_100mhz (slow) and added_error_100mhz_tt_fast.
+   * - F2. Servo tail after a level step
+     - An input step at tt or slow. The reading overshot by 1.3 to 2.3 % and
+       sagged back over about 10 us while the servo's control voltage moved
+       by 0.2 V, because the mean SQIN voltage depends on the level in
+       moderate inversion.
+     - serious
+     - Fixed at the cause. The servo compared SQIN with MID, which does not sit at the zero-input level of SQIN because M1 drains at ISA and M4 is a diode. It now compares SQIN with SQR, the replica's input node, through matched resistor chains on both inputs, and its tail is biased from a copy of Ib.
+     - loop_step, time to settle within 0.5 % (project row, 5 us).
+   * - F3. Unsettled readings
+     - conformance, hf and ripple read VOUT from 4 us of a 7 us run. The
+       reading was 0.6 to 1 % high and still moving (-0.45 %/us on the hf
+       reference).
+     - serious
+     - Every bench that reads VOUT pre-settles the loop and prints the drift
+       across its window.
+     - Drift rows of each reading bench, 0.2 %/us or less.
+   * - F4. Acquisition read as law error
+     - 20 and 40 mV at 100 MHz from zero input at fast. The loop had not
+       left its floor in the first microsecond, so the hf bench read
+       acquisition and not the law.
+     - serious
+     - The hf bench reads only after the loop has left its floor. The
+       acquisition from zero input has its own bench.
+     - acquisition rows, 20 mV at 10 and 100 MHz inside 5 % within 10 us.
+   * - F5. Gm at cold with bcs passives
+     - ff at -40 C and 3.6 V with bcs passives read 1.166 mS, and ss at
+       -40 C and 3.0 V with bcs passives 1.134 mS, against 0.9 to 1.1 mS.
+       The untrimmed gain stayed within 6.2 % there.
+     - minor
+     - Open. The transconductor was resized for SQIN, and ``make crossings`` has not yet been run on the current cells.
+     - ``make crossings`` (gm bench).
+   * - F6. Averaging time
+     - A signal whose envelope moves at 0.2 to 1.4 MHz reads as the mean of
+       its local RMS, because the loop averages over about 0.3 us.
+     - minor
+     - None in this range, which serves a fast AGC loop. The second range
+       with a switched averaging capacitor is the remedy. The datasheet
+       states the averaging time.
+     - Datasheet, section on the averaging time.
+   * - F7. CI time
+     - The CI run took 2489 s on 8 cores against 1800 s.
+     - serious
+     - See V5.
+     - The measured wall time of the CI run, recorded in the README.
+   * - V1. No room for wiring on SQIN
+     - 40 mV at 100 MHz at fast. A 200 fF budget with 110 fF of squarer,
+       60 fF of transconductor, 15 fF of servo and 7 fF of test source
+       leaves 8 fF for wire, while the schematic still carries 60 fF of
+       wire estimates.
+     - serious
+     - The budget allows 50 fF of drawn wiring. 40 mV as well as 20 mV needs
+       more than a cut of capacitance.
+     - conformance_100mhz_40_200 on the extracted core.
+   * - V2. Small squarer devices and mismatch
+     - Ten seeds at 20 mV and on the trip row. Devices of 10 um² in place of
+       40 um² double σVt at the same gm/Id, so the 20 mV budget grows from
+       9.3 % to about 13.8 % and the trip budget from 9.4 % to about 13.4 %.
+     - serious
+     - M1, M3, M1r and M3r keep about 40 um² unless the main and replica
+       squarers exchange roles and ten seeds prove it. Capacitance elsewhere
+       is removed first.
+     - conformance_20 and trip_100ua with ten seeds.
+   * - V3. Servo margin at low level
+     - The servo's loop gain scales as 1/g(SQIN), which is 2.55 times lower
+       at 20 mV than at 100 mV. A crossover raised to 90 kHz at 100 mV moves
+       to about 230 kHz at 20 mV (about 44°) and past both poles at zero
+       input.
+     - serious
+     - The servo's tail is a copy of Ib taken from MID. The phase margin is 72 degrees or more at 20 mV, 70 uA and 200 mV at every corner, but 10.6 degrees at zero input at slow, which stays open.
+     - servo, phase margin at zero input, 20 mV, 70 uA and 200 mV.
+   * - V4. Cz in rows normalised at 10 MHz
+     - 200 mV at 100 MHz at fast. A Cz tuned at slow adds a 5.4-point spread
+       between corners to every level of the 100 MHz rows.
+     - minor
+     - Cz is cut to two halves of 38 fF, which move the 100 MHz gain at the fast corner by about 0.4 points. The added error at 100 MHz and 100 mV is 1.5 % (slow), 3.1 % (tt) and 4.9 % (fast) on the extracted core.
+     - added_error_100mhz and added_error_100mhz_tt_fast.
+   * - V5. CI time of the ten-seed rows
+     - Ten-seed conformance (30 runs of 261 s) and trip (30 runs of 165 s)
+       alone used up to 12,800 of the 14,400 CPU seconds that 30 minutes on
+       8 cores allow, before the extracted core and pre-settling.
+     - serious
+     - Conformance runs as one staircase transient with 2 ns steps, trip uses five settled points with the bench clock stopped between them, whole_test runs TCLK at 20 MHz, and each bench's CPU time is noted beside it in the sign-off configuration.
+     - The CPU budget of each bench and the measured CI wall time, in the
+       README.

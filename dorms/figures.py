@@ -9,18 +9,33 @@ from pathlib import Path
 
 from dorms import measure
 
-IF_FREQUENCY         = 10e6
-HF_FREQUENCY         = 100e6
+IF_FREQUENCY          = 10e6
+HF_FREQUENCY          = 100e6
 CONFORMANCE_LEVELS_MV = (20, 40, 70, 100, 140, 200)
-WINDOW_START         = 4e-6
-HF_WINDOW_START      = 4e-6
-SETTLING_INPUT_START = 1e-6
-SETTLING_FINAL_START = 7e-6
-STEP_TIME            = 5e-6
-STEP_INITIAL_START   = 3e-6
-STEP_FINAL_START     = 7e-6
-STARTUP_FINAL_START  = 18e-6
-TRIP_THRESHOLD       = 25e-6
+HF_LEVELS_MV          = (20, 40, 100, 200)
+WINDOW                = 1e-6
+TRIP_THRESHOLD        = 25e-6
+STEP_BAND_PCT         = 0.5
+ACQUISITION_BAND_PCT  = 5.0
+
+# Staircases as (level in mV peak, end of its hold in s), in the order the
+# decks apply them. Each reading is the last WINDOW of its hold.
+CONFORMANCE_STAIRCASE = ((100, 6e-6), (200, 9e-6), (140, 12e-6),
+                         (70, 16e-6), (40, 21e-6), (20, 28e-6))
+HF_REFERENCE_END      = 5e-6
+HF_STAIRCASE          = ((100, 5e-6), (40, 9e-6), (20, 14e-6), (200, 17e-6))
+
+# single-window benches: end of the record, and input or step times
+RIPPLE_END            = 5e-6
+SUPPLY_END            = 5e-6
+WHOLE_RMS_END         = 6e-6
+SETTLING_INPUT_START  = 1e-6
+SETTLING_END          = 8e-6
+STEP_TIME             = 5e-6
+STEP_END              = 12e-6
+STARTUP_END           = 22e-6
+ACQUISITION_INPUT     = 0.5e-6
+ACQUISITION_END       = 12e-6
 
 
 def run_folder():
@@ -30,9 +45,37 @@ def run_folder():
     return Path(folder)
 
 
-def output_mean(folder, name, frequency=IF_FREQUENCY, start=WINDOW_START):
-    time, signals = measure.read_wrdata(folder / name, ["vout"])
-    return measure.mean(time, signals["vout"], frequency, start)
+def read_output(folder, name, extra=()):
+    time, signals = measure.read_wrdata(folder / name, ["vout", *extra])
+    return time, signals
+
+
+def reading(time, vout, frequency, end):
+    """Mean and drift of VOUT over the WINDOW that ends at end."""
+    start = end - WINDOW
+    return (measure.mean(time, vout, frequency, start, end),
+            measure.drift_pct_per_us(time, vout, frequency, start, end))
+
+
+def drift_figures(drifts):
+    """Signed drift of each window, and the largest magnitude as the row figure."""
+    figures = {f"drift_{name}_pct_us": value for name, value in drifts.items()}
+    figures["drift_pct_us"] = abs(measure.largest_magnitude(drifts.values()))
+    return figures
+
+
+def centred_average(time, vout, frequency):
+    smooth_time, smooth = measure.period_average(time, vout, frequency)
+    return smooth_time - 0.5 / frequency, smooth
+
+
+def staircase_readings(time, vout, frequency, staircase):
+    readings, drifts = [], []
+    for _, end in staircase:
+        value, drift = reading(time, vout, frequency, end)
+        readings.append(value)
+        drifts.append(drift)
+    return readings, drifts
 
 
 # --------------------------------------------------------------------------
@@ -40,77 +83,136 @@ def output_mean(folder, name, frequency=IF_FREQUENCY, start=WINDOW_START):
 # --------------------------------------------------------------------------
 
 def conformance(folder):
-    readings = [output_mean(folder, f"conformance_{level}.txt") for level in CONFORMANCE_LEVELS_MV]
-    errors = measure.conformance(CONFORMANCE_LEVELS_MV, readings)
+    time, signals = read_output(folder, "conformance.txt")
+    values, drifts = staircase_readings(time, signals["vout"], IF_FREQUENCY, CONFORMANCE_STAIRCASE)
+    levels = [level for level, _ in CONFORMANCE_STAIRCASE]
+    if sorted(levels) != sorted(CONFORMANCE_LEVELS_MV):
+        raise ValueError(f"staircase levels {levels} differ from {CONFORMANCE_LEVELS_MV}")
+    readings = dict(zip(levels, values))
+
+    errors = measure.conformance(levels, values)
     upper = [level for level in CONFORMANCE_LEVELS_MV if level >= 40]
     figures = {f"law_error_{level}_pct": errors[level] for level in CONFORMANCE_LEVELS_MV}
     figures["error_40_200_pct"] = abs(measure.worst_abs(errors, upper))
     figures["error_20_pct"] = abs(errors[20])
-    gain = measure.gain_error_pct(readings[CONFORMANCE_LEVELS_MV.index(100)], 100)
+    gain = measure.gain_error_pct(readings[100], 100)
     figures["gain_signed_pct"] = gain
     figures["gain_error_pct"] = abs(gain)
+    figures.update(drift_figures({level: drift for level, drift in zip(levels, drifts)}))
     return figures
 
 
 def hf(folder):
-    reference = output_mean(folder, "hf_10meg_100.txt", start=HF_WINDOW_START)
-    levels = (20, 40, 100, 200)
-    readings = {level: output_mean(folder, f"hf_100meg_{level}.txt", HF_FREQUENCY, HF_WINDOW_START)
-                for level in levels}
-    errors = {level: 100 * (readings[level] / level) / (reference / 100) - 100 for level in levels}
-    figures = {f"law_error_100mhz_{level}_pct": errors[level] for level in levels}
+    time, signals = read_output(folder, "hf_10meg.txt")
+    reference, reference_drift = reading(time, signals["vout"], IF_FREQUENCY, HF_REFERENCE_END)
+
+    time, signals = read_output(folder, "hf_100meg.txt")
+    values, drifts = staircase_readings(time, signals["vout"], HF_FREQUENCY, HF_STAIRCASE)
+
+    readings = {level: value for (level, _), value in zip(HF_STAIRCASE, values)}
+    if sorted(readings) != sorted(HF_LEVELS_MV) or len(readings) != len(HF_STAIRCASE):
+        raise ValueError(f"staircase levels {sorted(readings)} differ from {HF_LEVELS_MV}")
+
+    errors = {level: 100 * (readings[level] / level) / (reference / 100) - 100
+              for level in HF_LEVELS_MV}
+    figures = {f"law_error_100mhz_{level}_pct": errors[level] for level in HF_LEVELS_MV}
     figures["added_error_pct"] = abs(errors[100])
     figures["error_100mhz_40_200_pct"] = abs(measure.worst_abs(errors, (40, 100, 200)))
     figures["error_100mhz_20_pct"] = abs(errors[20])
+    named = {"10mhz_100": reference_drift}
+    named.update({f"100mhz_{level}": drift for (level, _), drift in zip(HF_STAIRCASE, drifts)})
+    figures.update(drift_figures(named))
     return figures
 
 
 def ripple(folder):
-    time, signals = measure.read_wrdata(folder / "ripple.txt", ["vout"])
-    return {"ripple_pct": measure.ripple_pct(time, signals["vout"], IF_FREQUENCY, WINDOW_START)}
+    time, signals = read_output(folder, "ripple.txt")
+    vout = signals["vout"]
+    start = RIPPLE_END - WINDOW
+    figures = {"ripple_pct": measure.ripple_pct(time, vout, IF_FREQUENCY, start, RIPPLE_END)}
+    figures.update(drift_figures({"200": reading(time, vout, IF_FREQUENCY, RIPPLE_END)[1]}))
+    return figures
 
 
 def settling(folder):
-    time, signals = measure.read_wrdata(folder / "settling.txt", ["vout"])
-    final = measure.mean(time, signals["vout"], IF_FREQUENCY, SETTLING_FINAL_START)
-    settle = measure.settle_time(time, signals["vout"], final, 5.0, SETTLING_INPUT_START)
-    return {"settle_us": settle * 1e6}
+    time, signals = read_output(folder, "settling.txt")
+    vout = signals["vout"]
+    final, drift = reading(time, vout, IF_FREQUENCY, SETTLING_END)
+    settle = measure.settle_time(time, vout, final, 5.0, SETTLING_INPUT_START)
+    figures = {"settle_us": settle * 1e6}
+    figures.update(drift_figures({"final": drift}))
+    return figures
 
 
 def loop_step(folder):
-    time, signals = measure.read_wrdata(folder / "loop_step.txt", ["vout"])
+    time, signals = read_output(folder, "loop_step.txt")
     vout = signals["vout"]
-    before = time <= STEP_TIME
-    initial = measure.mean(time[before], vout[before], IF_FREQUENCY, STEP_INITIAL_START)
-    final = measure.mean(time, vout, IF_FREQUENCY, STEP_FINAL_START)
-    smooth_time, smooth = measure.period_average(time, vout, IF_FREQUENCY)
-    return {"overshoot_pct": measure.overshoot_pct(smooth_time, smooth, initial, final, STEP_TIME)}
+    initial, initial_drift = reading(time, vout, IF_FREQUENCY, STEP_TIME)
+    final, final_drift = reading(time, vout, IF_FREQUENCY, STEP_END)
+    smooth_time, smooth = centred_average(time, vout, IF_FREQUENCY)
+    figures = {
+        "overshoot_pct": measure.overshoot_pct(smooth_time, smooth, initial, final, STEP_TIME),
+        "settle_us": measure.settle_time(smooth_time, smooth, final, STEP_BAND_PCT, STEP_TIME) * 1e6,
+    }
+    figures.update(drift_figures({"initial": initial_drift, "final": final_drift}))
+    return figures
 
 
 def supply(folder):
-    time, signals = measure.read_wrdata(folder / "supply.txt", ["vout", "idda", "iddd"])
+    time, signals = read_output(folder, "supply.txt", ["idda", "iddd"])
     current = signals["idda"] + signals["iddd"]
-    return {"idd_ma": measure.mean(time, current, IF_FREQUENCY, WINDOW_START) * 1e3}
+    start = SUPPLY_END - WINDOW
+    figures = {"idd_ma": measure.mean(time, current, IF_FREQUENCY, start, SUPPLY_END) * 1e3}
+    figures.update(drift_figures({"200": reading(time, signals["vout"], IF_FREQUENCY, SUPPLY_END)[1]}))
+    return figures
 
 
 def startup(folder):
-    time, signals = measure.read_wrdata(folder / "startup.txt", ["vout", "vdda"])
+    time, signals = read_output(folder, "startup.txt", ["vdda"])
     vdda = signals["vdda"]
     ramp_end = measure.first_crossing(time, vdda, 0.9 * vdda[-1])
-    final = measure.mean(time, signals["vout"], IF_FREQUENCY, STARTUP_FINAL_START)
+    final, drift = reading(time, signals["vout"], IF_FREQUENCY, STARTUP_END)
     settle = measure.settle_time(time, signals["vout"], final, 5.0, ramp_end)
-    return {"settle_us": settle * 1e6}
+    figures = {"settle_us": settle * 1e6}
+    figures.update(drift_figures({"final": drift}))
+    return figures
 
 
 def whole_rms(folder):
     readings = {}
     input_rms = {}
+    drifts = {}
     for shape in ("sine", "trapezoid"):
-        time, signals = measure.read_wrdata(folder / f"whole_rms_{shape}.txt", ["vout", "vin"])
-        readings[shape] = measure.mean(time, signals["vout"], IF_FREQUENCY, WINDOW_START)
-        input_rms[shape] = measure.rms(time, signals["vin"], IF_FREQUENCY, WINDOW_START)
+        time, signals = read_output(folder, f"whole_rms_{shape}.txt", ["vin"])
+        readings[shape], drifts[shape] = reading(time, signals["vout"], IF_FREQUENCY, WHOLE_RMS_END)
+        input_rms[shape] = measure.rms(time, signals["vin"], IF_FREQUENCY,
+                                       WHOLE_RMS_END - WINDOW, WHOLE_RMS_END)
     ratio = (readings["trapezoid"] / readings["sine"]) / (input_rms["trapezoid"] / input_rms["sine"])
-    return {"waveform_error_pct": abs(100 * (ratio - 1))}
+    figures = {"waveform_error_pct": abs(100 * (ratio - 1))}
+    figures.update(drift_figures(drifts))
+    return figures
+
+
+def acquisition(folder):
+    figures = {}
+    drifts = {}
+    for name, frequency in (("10mhz", IF_FREQUENCY), ("100mhz", HF_FREQUENCY)):
+        time, signals = read_output(folder, f"acquisition_{name}.txt")
+        vout = signals["vout"]
+        final, drifts[name] = reading(time, vout, frequency, ACQUISITION_END)
+        smooth_time, smooth = centred_average(time, vout, frequency)
+        try:
+            settle = measure.settle_time(smooth_time, smooth, final, ACQUISITION_BAND_PCT,
+                                         ACQUISITION_INPUT)
+        except ValueError as error:
+            raise ValueError(f"20 mV at {name} not acquired by the end of the record "
+                             f"(VOUT {1e3 * smooth[-1]:.3g} mV): {error}") from None
+        figures[f"acquire_{name}_us"] = settle * 1e6
+        figures[f"final_{name}_mv"] = final * 1e3
+        figures[f"floor_{name}_mv"] = measure.mean(time, vout, frequency, 0.0,
+                                                   ACQUISITION_INPUT) * 1e3
+    figures.update(drift_figures(drifts))
+    return figures
 
 
 def trip(folder):
@@ -133,6 +235,7 @@ BENCHES = {
     "startup": startup,
     "whole_rms": whole_rms,
     "trip": trip,
+    "acquisition": acquisition,
 }
 
 

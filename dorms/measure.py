@@ -10,6 +10,7 @@ import numpy as np
 MIN_SAMPLES_PER_PERIOD = 16
 MIN_GRID_PER_PERIOD = 64
 NORMALISATION_LEVEL_MV = 100.0
+MIN_DRIFT_PERIODS = 4
 
 # --------------------------------------------------------------------------
 # ngspice wrdata files
@@ -92,22 +93,28 @@ def _checked_trace(time, value):
     return time, value
 
 
-def whole_periods(time, value, frequency, start):
+def whole_periods(time, value, frequency, start, stop=None):
     """Resample value from start over the largest whole number of periods.
 
-    Returns a uniform grid (end point excluded) and the interpolated values.
+    The span ends at stop, or at the end of the record. Returns a uniform
+    grid (end point excluded) and the interpolated values.
     """
     time, value = _checked_trace(time, value)
     if not (frequency > 0 and math.isfinite(frequency)):
         raise ValueError(f"bad frequency {frequency}")
     if start < time[0]:
         raise ValueError(f"start {start} lies before the first sample")
+    end = time[-1]
+    if stop is not None:
+        if stop > end * (1 + 1e-9):
+            raise ValueError(f"stop {stop} lies after the last sample")
+        end = min(stop, end)
 
     period = 1.0 / frequency
 
     # Allow one ppm of a period for rounding, so a record that ends exactly
     # on a period boundary keeps its last period.
-    count = math.floor((time[-1] - start) / period * (1 + 1e-9) + 1e-6)
+    count = math.floor((end - start) / period * (1 + 1e-9) + 1e-6)
     if count < 1:
         raise ValueError("less than one whole period after start")
     stop = start + count * period
@@ -124,14 +131,52 @@ def whole_periods(time, value, frequency, start):
     return grid, np.interp(grid, time, value)
 
 
-def rms(time, value, frequency, start):
-    _, samples = whole_periods(time, value, frequency, start)
+def rms(time, value, frequency, start, stop=None):
+    _, samples = whole_periods(time, value, frequency, start, stop)
     return float(np.sqrt(np.mean(samples ** 2)))
 
 
-def mean(time, value, frequency, start):
-    _, samples = whole_periods(time, value, frequency, start)
+def mean(time, value, frequency, start, stop=None):
+    _, samples = whole_periods(time, value, frequency, start, stop)
     return float(np.mean(samples))
+
+
+def period_means(time, value, frequency, start, stop=None):
+    """Mean of each whole period from start, at the period centres."""
+    grid, samples = whole_periods(time, value, frequency, start, stop)
+    per_period = round(1.0 / (frequency * (grid[1] - grid[0])))
+    count = grid.size // per_period
+    means = samples[:count * per_period].reshape(count, per_period).mean(axis=1)
+    centres = grid[0] + (np.arange(count) + 0.5) / frequency
+    return centres, means
+
+
+def drift_pct_per_us(time, value, frequency, start, stop=None):
+    """Slope of the period means over the window, in % of their mean per us.
+
+    A straight line is fitted by least squares through the mean of each
+    whole period, so a steady ripple at a harmonic of frequency drops out.
+    """
+    centres, means = period_means(time, value, frequency, start, stop)
+    if means.size < MIN_DRIFT_PERIODS:
+        raise ValueError(
+            f"{means.size} whole periods in the window, at least "
+            f"{MIN_DRIFT_PERIODS} needed for a drift")
+    level = float(np.mean(means))
+    if level <= 0:
+        raise ValueError(f"mean {level} is not positive")
+    slope = np.polyfit(centres - centres.mean(), means, 1)[0]
+    return float(100.0 * slope / level * 1e-6)
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    numbers = [float(value) for value in values]
+    if not numbers:
+        raise ValueError("no values given")
+    if not all(math.isfinite(number) for number in numbers):
+        raise ValueError(f"bad value in {numbers}")
+    return max(numbers, key=abs)
 
 
 def period_average(time, value, frequency):
@@ -156,8 +201,8 @@ def first_crossing(time, value, level):
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
 
-def ripple_pct(time, value, frequency, start):
-    _, samples = whole_periods(time, value, frequency, start)
+def ripple_pct(time, value, frequency, start, stop=None):
+    _, samples = whole_periods(time, value, frequency, start, stop)
     average = float(np.mean(samples))
     if average <= 0:
         raise ValueError(f"mean {average} is not positive")

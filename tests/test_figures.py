@@ -10,6 +10,7 @@ import pytest
 from dorms import figures
 
 PERIOD = 1.0 / figures.IF_FREQUENCY
+GAIN = 7.07 / 1000 / math.sqrt(2)
 
 
 def write_trace(path, time, *signals):
@@ -19,21 +20,41 @@ def write_trace(path, time, *signals):
     np.savetxt(path, np.column_stack(columns))
 
 
-def flat_output(path, level, ripple=0.0, stop=7e-6):
-    time = np.linspace(0.0, stop, int(stop / PERIOD) * 40 + 1)
-    vout = level * (1 + ripple * np.sin(2 * math.pi * 2 * figures.IF_FREQUENCY * time))
-    write_trace(path, time, vout)
+def time_axis(stop, frequency=figures.IF_FREQUENCY, per_period=40):
+    return np.linspace(0.0, stop, round(stop * frequency) * per_period + 1)
+
+
+def with_ripple(time, vout, ripple=0.0, frequency=figures.IF_FREQUENCY):
+    return vout * (1 + ripple * np.sin(2 * math.pi * 2 * frequency * time))
+
+
+def staircase(time, steps, tau=0.2e-6, drift_pct_us=0.0):
+    """Levels in V held until each end, each approached with time constant tau."""
+    vout = np.zeros_like(time)
+    previous, begin = 0.0, 0.0
+    for value, end in steps:
+        span = (time >= begin) & (time <= end + 1e-15)
+        settle = 1 - np.exp(-(time[span] - begin) / tau)
+        ramp = 1 + drift_pct_us / 100 * (time[span] - end) * 1e6
+        vout[span] = (previous + (value - previous) * settle) * ramp
+        previous, begin = value, end
+    return vout
+
+
+def conformance_trace(path, scale=None, drift_pct_us=0.0, gain=1.0):
+    scale = scale or {}
+    steps = [(GAIN * gain * level * (1 + scale.get(level, 0.0)), end)
+             for level, end in figures.CONFORMANCE_STAIRCASE]
+    time = time_axis(figures.CONFORMANCE_STAIRCASE[-1][1])
+    write_trace(path, time, with_ripple(time, staircase(time, steps, drift_pct_us=drift_pct_us), 0.005))
 
 
 # --------------------------------------------------------------------------
-# Conformance
+# Conformance and 100 MHz
 # --------------------------------------------------------------------------
 
 def test_conformance_known_errors(tmp_path):
-    for level in figures.CONFORMANCE_LEVELS_MV:
-        error = {20: 0.08, 200: -0.03}.get(level, 0.0)
-        reading = 7.07 * level / 1000 / math.sqrt(2) * 1.05 * (1 + error)
-        flat_output(tmp_path / f"conformance_{level}.txt", reading)
+    conformance_trace(tmp_path / "conformance.txt", {20: 0.08, 200: -0.03}, gain=1.05)
     result = figures.conformance(tmp_path)
     assert result["law_error_20_pct"] == pytest.approx(8.0, abs=0.01)
     assert result["law_error_200_pct"] == pytest.approx(-3.0, abs=0.01)
@@ -41,22 +62,54 @@ def test_conformance_known_errors(tmp_path):
     assert result["error_40_200_pct"] == pytest.approx(3.0, abs=0.01)
     assert result["gain_signed_pct"] == pytest.approx(5.0, abs=0.01)
     assert result["gain_error_pct"] == pytest.approx(5.0, abs=0.01)
+    assert result["drift_pct_us"] < 0.01
 
 
 def test_conformance_low_reading_is_reported_as_magnitude(tmp_path):
-    for level in figures.CONFORMANCE_LEVELS_MV:
-        reading = 7.07 * level / 1000 / math.sqrt(2) * (0.9 if level == 100 else 1.0)
-        flat_output(tmp_path / f"conformance_{level}.txt", reading)
+    conformance_trace(tmp_path / "conformance.txt", {level: -0.1 for level in (100,)})
     result = figures.conformance(tmp_path)
     assert result["gain_signed_pct"] == pytest.approx(-10.0, abs=0.01)
     assert result["gain_error_pct"] == pytest.approx(10.0, abs=0.01)
 
 
-def test_conformance_missing_level_fails(tmp_path):
-    for level in figures.CONFORMANCE_LEVELS_MV[:-1]:
-        flat_output(tmp_path / f"conformance_{level}.txt", 0.5)
+@pytest.mark.parametrize("drift", [0.45, -0.45])
+def test_conformance_drift_both_signs(tmp_path, drift):
+    conformance_trace(tmp_path / "conformance.txt", drift_pct_us=drift)
+    result = figures.conformance(tmp_path)
+    assert result["drift_pct_us"] == pytest.approx(abs(drift), rel=0.03)
+    assert result["drift_20_pct_us"] == pytest.approx(drift, rel=0.03)
+
+
+def test_conformance_unsettled_level_shows_in_drift(tmp_path):
+    steps = [(GAIN * level, end) for level, end in figures.CONFORMANCE_STAIRCASE]
+    time = time_axis(figures.CONFORMANCE_STAIRCASE[-1][1])
+    write_trace(tmp_path / "conformance.txt", time, staircase(time, steps, tau=1.5e-6))
+    assert figures.conformance(tmp_path)["drift_pct_us"] > 0.2
+
+
+def test_conformance_short_record_fails(tmp_path):
+    time = time_axis(20e-6)
+    write_trace(tmp_path / "conformance.txt", time, np.full_like(time, 0.5))
     with pytest.raises(ValueError):
         figures.conformance(tmp_path)
+
+
+def test_hf_against_the_reference(tmp_path):
+    reference = GAIN * 100
+    time = time_axis(figures.HF_REFERENCE_END)
+    write_trace(tmp_path / "hf_10meg.txt", time, with_ripple(time, np.full_like(time, reference)))
+
+    loss = {20: -0.30, 40: -0.06, 100: -0.02, 200: -0.01}
+    steps = [(GAIN * level * (1 + loss[level]), end) for level, end in figures.HF_STAIRCASE]
+    time = time_axis(figures.HF_STAIRCASE[-1][1], figures.HF_FREQUENCY, 20)
+    write_trace(tmp_path / "hf_100meg.txt", time, staircase(time, steps))
+
+    result = figures.hf(tmp_path)
+    assert result["added_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert result["law_error_100mhz_20_pct"] == pytest.approx(-30.0, abs=0.01)
+    assert result["error_100mhz_20_pct"] == pytest.approx(30.0, abs=0.01)
+    assert result["error_100mhz_40_200_pct"] == pytest.approx(6.0, abs=0.01)
+    assert result["drift_pct_us"] < 0.01
 
 
 # --------------------------------------------------------------------------
@@ -64,15 +117,21 @@ def test_conformance_missing_level_fails(tmp_path):
 # --------------------------------------------------------------------------
 
 def test_ripple_of_a_known_second_harmonic(tmp_path):
-    flat_output(tmp_path / "ripple.txt", 1.0, ripple=0.01)
-    assert figures.ripple(tmp_path)["ripple_pct"] == pytest.approx(2.0, rel=0.01)
+    time = time_axis(figures.RIPPLE_END)
+    write_trace(tmp_path / "ripple.txt", time, with_ripple(time, np.ones_like(time), 0.01))
+    result = figures.ripple(tmp_path)
+    assert result["ripple_pct"] == pytest.approx(2.0, rel=0.01)
+    assert result["drift_pct_us"] < 1e-3
 
 
-def test_supply_adds_both_rails(tmp_path):
-    time = np.linspace(0.0, 7e-6, 2801)
-    write_trace(tmp_path / "supply.txt", time, np.full_like(time, 1.0),
+def test_supply_adds_both_rails_and_checks_vout(tmp_path):
+    time = time_axis(figures.SUPPLY_END)
+    vout = 1.0 - 0.003 * (time - figures.SUPPLY_END) * 1e6
+    write_trace(tmp_path / "supply.txt", time, vout,
                 np.full_like(time, 3.0e-3), np.full_like(time, 0.1e-3))
-    assert figures.supply(tmp_path)["idd_ma"] == pytest.approx(3.1)
+    result = figures.supply(tmp_path)
+    assert result["idd_ma"] == pytest.approx(3.1)
+    assert result["drift_pct_us"] == pytest.approx(0.3, rel=0.02)
 
 
 @pytest.mark.parametrize("itest_ua, expected", [(19.23, 23.08), (28.0, 12.0)])
@@ -95,24 +154,97 @@ def test_trip_garbled_or_missing_fails(tmp_path):
 # Steps
 # --------------------------------------------------------------------------
 
-def test_loop_step_overshoot(tmp_path):
-    time = np.linspace(0.0, 10e-6, 20001)
+def test_loop_step_overshoot_and_settling(tmp_path):
+    time = time_axis(figures.STEP_END, per_period=200)
     after = np.clip(time - figures.STEP_TIME, 0, None)
     step = 0.4 * (1 - np.exp(-after / 0.3e-6) * np.cos(after / 0.3e-6))
     vout = 1.0 + np.where(time > figures.STEP_TIME, step, 0.0)
-    write_trace(tmp_path / "loop_step.txt", time, vout)
+    write_trace(tmp_path / "loop_step.txt", time, with_ripple(time, vout, 0.005))
+    result = figures.loop_step(tmp_path)
     expected = 100 * math.exp(-0.75 * math.pi) * math.sqrt(0.5)
-    assert figures.loop_step(tmp_path)["overshoot_pct"] == pytest.approx(expected, abs=0.5)
+    assert result["overshoot_pct"] == pytest.approx(expected, abs=0.5)
+
+    # the envelope 0.4 sqrt(2) exp(-t/tau) falls to 0.5% of 1.4
+    bound = 0.3 * math.log(0.4 * math.sqrt(2) / (0.005 * 1.4))
+    assert 0.6 * bound < result["settle_us"] <= bound
+    assert result["drift_pct_us"] < 1e-3
+
+
+def test_loop_step_slow_tail_fails_the_band_or_shows_drift(tmp_path):
+    time = time_axis(figures.STEP_END, per_period=200)
+    after = np.clip(time - figures.STEP_TIME, 0, None)
+    vout = 1.0 + np.where(time > figures.STEP_TIME, 0.4 + 0.08 * np.exp(-after / 4e-6), 0.0)
+    write_trace(tmp_path / "loop_step.txt", time, vout)
+    result = figures.loop_step(tmp_path)
+    assert result["drift_pct_us"] > 0.2
+    assert result["settle_us"] > 3
+
+
+def test_settling_from_input_start(tmp_path):
+    time = time_axis(figures.SETTLING_END)
+    tau = 0.5e-6
+    after = np.clip(time - figures.SETTLING_INPUT_START, 0, None)
+    vout = 0.5 * (1 - np.exp(-after / tau)) + 1e-4
+    write_trace(tmp_path / "settling.txt", time, vout)
+    result = figures.settling(tmp_path)
+    assert result["settle_us"] == pytest.approx(tau * math.log(20) * 1e6, rel=0.02)
+    assert result["drift_pct_us"] < 1e-3
 
 
 def test_startup_counts_from_ninety_percent(tmp_path):
-    time = np.linspace(0.0, 22e-6, 44001)
+    time = np.linspace(0.0, figures.STARTUP_END, 44001)
     vdda = np.clip(time / 10e-6, 0, 1) * 3.3
     tau = 1e-6
     vout = np.where(time > 9e-6, 0.5 * (1 - np.exp(-(time - 9e-6) / tau)), 0.0)
     write_trace(tmp_path / "startup.txt", time, vout, vdda)
-    expected = tau * math.log(20) * 1e6
-    assert figures.startup(tmp_path)["settle_us"] == pytest.approx(expected, rel=0.02)
+    result = figures.startup(tmp_path)
+    assert result["settle_us"] == pytest.approx(tau * math.log(20) * 1e6, rel=0.02)
+    assert result["drift_pct_us"] < 1e-3
+
+
+def acquisition_trace(tau, rate):
+    time = time_axis(figures.ACQUISITION_END, rate, 20)
+    after = np.clip(time - figures.ACQUISITION_INPUT, 0, None)
+    return time, 2e-4 + 0.1 * (1 - np.exp(-after / tau))
+
+
+def entry_time_us(tau):
+    # the final reading is the mean of the last window, and the band is 5% of it
+    time, vout = acquisition_trace(tau, figures.IF_FREQUENCY)
+    final = vout[time >= figures.ACQUISITION_END - figures.WINDOW].mean()
+    return -tau * math.log((2e-4 + 0.1 - 0.95 * final) / 0.1) * 1e6
+
+
+@pytest.mark.parametrize("slow", ["10mhz", "100mhz"])
+def test_acquisition_times(tmp_path, slow):
+    taus = {"10mhz": 0.5e-6, "100mhz": 0.5e-6}
+    taus[slow] = 1.6e-6
+    for name, rate in (("10mhz", figures.IF_FREQUENCY), ("100mhz", figures.HF_FREQUENCY)):
+        time, vout = acquisition_trace(taus[name], rate)
+        write_trace(tmp_path / f"acquisition_{name}.txt", time, with_ripple(time, vout, 0.002, rate))
+    result = figures.acquisition(tmp_path)
+    for name in ("10mhz", "100mhz"):
+        assert result[f"acquire_{name}_us"] == pytest.approx(entry_time_us(taus[name]), rel=0.02)
+    assert result[f"acquire_{slow}_us"] > 4
+    assert result["floor_10mhz_mv"] == pytest.approx(0.2, rel=0.01)
+    assert result["drift_pct_us"] < 0.2
+
+
+def test_acquisition_missing_run_fails(tmp_path):
+    time = time_axis(figures.ACQUISITION_END)
+    write_trace(tmp_path / "acquisition_10mhz.txt", time, np.full_like(time, 0.1))
+    with pytest.raises(ValueError):
+        figures.acquisition(tmp_path)
+
+
+def test_whole_rms_ratio_and_drift(tmp_path):
+    time = time_axis(figures.WHOLE_RMS_END, per_period=200)
+    for shape, vin_rms, vout in (("sine", 0.1 / math.sqrt(2), 0.5), ("trapezoid", 0.08, 0.5 * 0.08 / (0.1 / math.sqrt(2)) * 1.02)):
+        vin = vin_rms * math.sqrt(2) * np.sin(2 * math.pi * figures.IF_FREQUENCY * time)
+        write_trace(tmp_path / f"whole_rms_{shape}.txt", time, np.full_like(time, vout), vin)
+    result = figures.whole_rms(tmp_path)
+    assert result["waveform_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert result["drift_pct_us"] < 1e-3
 
 
 def test_main_needs_a_run_folder(monkeypatch):

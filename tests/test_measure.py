@@ -292,3 +292,79 @@ def test_first_crossing_never_or_already():
         measure.first_crossing(time, np.zeros(5), 1.0)
     with pytest.raises(ValueError):
         measure.first_crossing(time, np.ones(5), 0.5)
+
+
+# --------------------------------------------------------------------------
+# Windows and drift
+# --------------------------------------------------------------------------
+
+
+def ramp_with_ripple(slope_per_us, periods=12.0, level=0.5):
+    time = uniform_time(periods=periods)
+    ramp = level * (1 + slope_per_us / 100 * (time - time.mean()) * 1e6)
+    ripple = 0.01 * level * np.sin(2 * math.pi * 2 * FREQUENCY * time + 0.3)
+    return time, ramp + ripple
+
+
+def test_window_mean_stops_at_stop():
+    time = uniform_time(periods=6)
+    value = np.where(time < 3 * PERIOD, 1.0, 3.0) + sine(time, 0.2)
+    assert measure.mean(time, value, FREQUENCY, 0.0, 3 * PERIOD) == \
+        pytest.approx(1.0, abs=1e-3)
+    assert measure.mean(time, value, FREQUENCY, 3 * PERIOD, 6 * PERIOD) == \
+        pytest.approx(3.0, abs=2e-3)
+    with pytest.raises(ValueError):
+        measure.mean(time, value, FREQUENCY, 0.0, 7 * PERIOD)
+
+
+def test_period_means_of_a_ramp():
+    time = uniform_time(periods=4)
+    centres, means = measure.period_means(time, 2e6 * time + sine(time, 0.1),
+                                          FREQUENCY, 0.0)
+    assert len(means) == 4
+    assert np.allclose(centres, (np.arange(4) + 0.5) * PERIOD)
+    assert np.allclose(means, 2e6 * centres, atol=1e-4)
+
+
+@pytest.mark.parametrize("slope", [0.45, -0.45, 0.2, -2.0])
+def test_drift_of_a_known_slope(slope):
+    time, value = ramp_with_ripple(slope)
+    assert measure.drift_pct_per_us(time, value, FREQUENCY, START) == \
+        pytest.approx(slope, rel=0.02)
+
+
+def test_drift_of_a_flat_signal_with_ripple():
+    time, value = ramp_with_ripple(0.0)
+    assert abs(measure.drift_pct_per_us(time, value, FREQUENCY, START)) < 1e-3
+
+
+def test_drift_window_ignores_what_lies_outside():
+    time, value = ramp_with_ripple(0.0)
+    value = np.where(time < 3.5 * PERIOD, value * 3, value)
+    assert abs(measure.drift_pct_per_us(time, value, FREQUENCY, 4 * PERIOD,
+                                        11 * PERIOD)) < 1e-3
+
+
+def test_drift_needs_periods_and_a_positive_level():
+    time, value = ramp_with_ripple(0.3)
+    with pytest.raises(ValueError):
+        measure.drift_pct_per_us(time, value, FREQUENCY, START, START + 3 * PERIOD)
+    with pytest.raises(ValueError):
+        measure.drift_pct_per_us(time, -value, FREQUENCY, START)
+    garbled = value.copy()
+    garbled[40] = np.nan
+    with pytest.raises(ValueError):
+        measure.drift_pct_per_us(time, garbled, FREQUENCY, START)
+    with pytest.raises(ValueError):
+        measure.drift_pct_per_us(time[::-1], value, FREQUENCY, START)
+
+
+def test_largest_magnitude_both_orders():
+    assert measure.largest_magnitude([0.1, -0.3]) == -0.3
+    assert measure.largest_magnitude([-0.3, 0.1]) == -0.3
+    assert measure.largest_magnitude([0.3, -0.1]) == 0.3
+    assert measure.largest_magnitude([-0.1, 0.3]) == 0.3
+    with pytest.raises(ValueError):
+        measure.largest_magnitude([])
+    with pytest.raises(ValueError):
+        measure.largest_magnitude([0.1, float("nan")])

@@ -1,0 +1,32 @@
+* DORMS acquisition of 20 mV peak from the zero-input floor
+* ==========================================================================
+* acquisition.sp  20 mV from zero input at 10 and 100 MHz
+* ==========================================================================
+
+.include cells/dorms.spice
+
+* supplies and bias
+VDDA  VDDA  0 {vdd}
+VDDD  VDDD  0 {vddd}
+IREF  VDDA  IBIAS 10u
+RREF  VDDA  IBIAS 1g
+
+* The operating point holds the loop at its floor. The input starts at
+* 0.5 us and the final reading is the last microsecond of the record. The
+* 100 MHz run takes 0.25 ns steps, as the hf bench does.
+.param amp=0.02 freq=10meg tstart=0.5u step=0 tstep=0
+.include benches/common/sine.inc
+.include benches/common/detector.inc
+
+.control
+save v(vout)
+tran 2n 12u 0 2n
+wrdata acquisition_10mhz.txt v(vout)
+destroy all
+
+alterparam freq = 100meg
+reset
+tran 0.25n 12u 0 0.25n
+wrdata acquisition_100mhz.txt v(vout)
+.endc
+.end

@@ -88,12 +88,16 @@ installs what it uses:
 
 | Command | What it does |
 |---|---|
-| `make typical` | the main job: the whole macro at the typical corner, reading a 10 MHz sine and a trapezoid (bench whole_rms) |
+| `make typical` | the main job: draws the core, then runs the whole macro at the typical corner on the extracted core, reading a 10 MHz sine and a trapezoid (bench whole_rms) |
 | `make test` | the measurement tests (pytest) |
 
-`bash .ci/run` runs the tests and then `signoff run` on every configuration
-in `signoff/`, and prints the pending list. `make signoff` runs the sign-off
-alone.
+`bash .ci/run` runs the tests, draws the core (`make layout`) and then runs
+`signoff run` on every configuration in `signoff/`, and prints the pending
+list. `make signoff` runs the layout and the sign-off alone. Three studies
+stay outside CI: `make crossings` runs the block benches at the six corner
+crossings into build/crossings/table.txt, `make plots` redraws the datasheet
+figures from the last sign-off run, and `make layout` alone writes the GDS
+into build/layout/ and a picture of each drawn block into doc/figures/.
 
 ## Tools
 
@@ -103,13 +107,16 @@ alone.
 | ngspice 45 | every bench, with the kit's PSP and r3_cmc models |
 | Icarus Verilog | the sequencer image that d_cosim loads |
 | Python 3 with numpy and pytest | figures from the benches' waveforms, and their tests |
-| IHP SG13G2 PDK under `$PDK_ROOT` | sg13_hv and sg13_lv MOS, rppd, cap_cmim |
+| IHP SG13G2 PDK under `$PDK_ROOT` | sg13_hv and sg13_lv MOS, rppd, cap_cmim, and the SG13_dev PCells |
+| KLayout 0.30 with its Python module | the layout scripts of the drawn core and their pictures |
+| matplotlib | `make plots` only, installed by that target |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level |
+| `layout/` | KLayout scripts that place the kit's PCells for dorms_sq, dorms_avg and dorms_out |
 | `rtl/` | the sequencer and the rule that builds its d_cosim image |
 | `benches/` | ngspice testbenches, and the fixtures they include |
 | `dorms/` | measurement code that turns waveforms into figures |
