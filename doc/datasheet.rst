@@ -21,11 +21,31 @@ the squarer clips at a crest factor of 4. The output mirror copies Ib into a
 load of nine rppd units, the same unit as the degeneration, so the conversion
 gain is a resistor ratio times Gm·Rdeg.
 
-Three details set the accuracy. The replica's gates sit 3.4 mV below the main
-squarer's, which cancels the moderate-inversion excess of the law at low
-level. An offset servo with a 30 kHz loop nulls the mean current into SQIN.
-A floor current of about 12 nA holds the loop alive at zero input, and a
-power-on kick that turns itself off near Ib = 6 nA starts it.
+Three details set the accuracy. Both gates of the replica sit about 2 mV
+beyond their counterparts in the main squarer, in two equal halves, which
+cancels the moderate-inversion excess of the law at low level without moving
+the replica's input node SQR. An offset servo with a crossover near 75 kHz
+nulls the mean current into SQIN by comparing SQIN with SQR, which sits where
+SQIN does at zero input, and its tail is a copy of Ib, so its loop gain does
+not follow the level. A floor current of about 12 nA holds the loop alive at
+zero input, and a power-on kick that turns itself off near Ib = 6 nA starts
+it.
+
+The loop averages over a time constant of about 0.3 us at 100 mV peak, longer
+at low level. The reading therefore follows envelope changes slower than a
+few MHz, and a signal whose envelope moves at 0.2 to 1.4 MHz reads as the
+mean of its local RMS rather than its true RMS. This suits an AGC loop that
+must settle on a short preamble. A transmit-level monitor on such modulated
+signals needs the second range with a switched averaging capacitor, which is
+not built yet.
+
+The squarer, the averaging array with Cav and the output mirror with its
+loads are drawn with the kit's PCells and simulated from their extracted
+layouts. The pictures below were written by ``make layout``.
+
+.. image:: figures/layout_dorms_sq.png
+.. image:: figures/layout_dorms_avg.png
+.. image:: figures/layout_dorms_out.png
 
 2. Pins
 =======
@@ -93,9 +113,11 @@ analog top level.
 3. Characteristics
 ==================
 
-The table below is copied from ``spec/table.md`` of the sign-off run named at the end of section 6. Every figure comes from the schematic with the kit's junction
-areas and estimated wire loads. No block has been drawn yet, so no figure
-comes from an extracted layout. Rows with ten seeds hold at every seed.
+The table below is copied from ``spec/table.md`` of the sign-off run of the
+previous revision, whose squarer had a cascoded M3 and whose servo was
+referenced to MID. Every figure in it comes from the schematic. The figures
+of this revision, on the extracted core, are listed in the README until its
+own sign-off run is recorded here.
 
 .. list-table::
    :header-rows: 1
@@ -349,17 +371,15 @@ doc/figures`` made the figure).
 
 The following are known and open in this revision.
 
-- The conformance at 100 MHz drifts with level, because the squarer's input
-  pole falls as the square root of Ib while the zero across Rdeg is fixed.
-  On the schematic at 100 MHz, 20 mV reads -30 % at slow, and the worst
-  errors at fast are 82 % at 20 mV and 32 % from 40 to 200 mV.
-- Started from zero input, the loop lifts off its floor by regeneration. At
-  20 mV this takes up to 8 us at 10 MHz (fast, with mismatch), and longer at
-  100 MHz. Settling from zero to 100 mV takes under 1 us.
-- With mismatch, the zero-input reading at slow can fall below 0.1 mV. The
-  zero-input operating points of two of four slow seeds tried gave 0.05 and
-  0.08 mV, because a stronger replica lowers the zero-input Ib. The
-  zero_input row is judged without mismatch.
-- The core is not drawn, and no figure comes from an extracted layout.
-
+- 20 and 40 mV do not hold their conformance limits at 100 MHz. The
+  squarer's input pole falls with Ib, and the squarer's own capacitance
+  dominates SQIN. On the extracted core with 40u/1u squarer devices, 40 mV
+  read -8.4 % (slow) to -12.7 % (fast) and 20 mV -21.7 % to -30.0 % at
+  100 MHz. The 60u/1u devices of this revision read lower still. 100 mV at
+  100 MHz stays within 5 % of its 10 MHz reading, and 20 mV is not acquired
+  from zero input at 100 MHz within 11.5 us.
+- The servo's phase margin at zero input is 10.6 degrees at slow.
+- The 8:1 ratio of the averaging array and the output mirror ratio miss their
+  block budgets with ten seeds. Both are gain errors, which the conformance
+  rows normalise out and the trip row holds within its limit.
 The figures of sections 3 and 5 come from ``signoff run signoff/dorms.toml`` as ``.ci/run`` ran it on a clean clone of commit 0a8e045.

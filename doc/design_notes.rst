@@ -160,3 +160,31 @@ input conductance at 14 uA is 0.36 to 0.44 mS, so 20 mV cannot reach 100 MHz
 without a smaller squarer. Exchanging the roles of the main and replica
 squarers, so that their mismatch is averaged in Cav, is the next step. It
 would make devices of about 10 um² usable.
+
+1.13 Pedestal mismatch at the fast corner
+-----------------------------------------
+
+With the servo referenced to SQR and 40u/1u squarer devices, ten fast seeds
+of the conformance bench read up to 5.28 % from 40 to 200 mV and 9.31 % at
+20 mV (seed 3, extracted core), against 5 % and 10 %. The error followed the
+untrimmed gain of each seed, which is the mark of a pedestal mismatch whose
+effect grows with gm/Id at low level. The squarer devices are now 60u/1u
+(60 um²), and the same ten seeds read at most 1.95 % and 1.77 % (scratch
+copy of the project, extracted core). This costs SQIN about 135 fF more,
+which lowers the 100 MHz readings further.
+
+1.14 Drift of the first conformance reading
+-------------------------------------------
+
+The conformance staircase starts at 100 mV from the zero-input operating
+point. With 60u/1u squarer devices the first reading still fell by 0.15 to
+0.22 %/us at fast after 5 us, on four of ten seeds. Its hold is now 6 us, and
+the 40 and 20 mV holds are 5 and 7 us.
+
+1.15 Trip bisection read a settled low output as a failed measure
+------------------------------------------------------------------
+
+The trip bench presets each comparator mean to -1 so that a failed measure
+is caught. A low comparator output averages a few nV below zero, and the test
+for a failed measure took any negative value, so nine of ten slow seeds
+reported no trip. The test now looks for the preset alone.

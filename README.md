@@ -42,44 +42,25 @@ d_cosim in the whole-macro test-mode bench.
 
 ## Results
 
-The table below is copied from `spec/table.md` of `signoff run signoff/dorms.toml` as `.ci/run` ran it on a clean clone of commit 0a8e045. Every figure comes from the schematic, with the kit's junction areas and estimated wire loads; no block is drawn yet, so none comes from an extracted layout. Rows with ten seeds hold at every seed. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
+The squarer (dorms_sq), the averaging array (dorms_avg) and the output mirror with its loads (dorms_out) are drawn by the scripts in `layout/` and pass drc and lvs in their own configurations. `signoff/dorms.toml` simulates them from their extracted layouts, and every other block from its schematic with estimated wire loads.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| conformance error at 10 MHz, 40 to 200 mV peak, after gain normalisation at 100 mV peak, extracted core | at most 5 | 3.7773 | % of reading | fast sample 3 | met on the schematic |
-| conformance error at 10 MHz, 20 mV peak, after gain normalisation at 100 mV peak, extracted core | at most 10 | 7.7712 | % of reading | fast sample 3 | met on the schematic |
-| added error at 100 MHz relative to 10 MHz, 100 mV peak, extracted core | at most 5 | 1.6503 | % | slow | met on the schematic |
-| output ripple at 10 MHz, 200 mV peak | at most 4 | 1.1514 | % p-p of DC output | slow | met on the schematic |
-| settling from zero input to 100 mV peak at 10 MHz, into a 5% band | at most 10 | 0.7882 | us | fast | met on the schematic |
-| untrimmed test-mode trip current at the 100 uA level, against the threshold current | at most 15 | 11.625 | % of threshold | slow sample 5 | met on the schematic |
-| total supply current, VDDA at 3.3 V plus VDDD, 200 mV peak at 10 MHz | at most 4.5 | 3.1491 | mA | tt | met on the schematic |
-| model against transistors, conformance error at 10 MHz and 200 mV peak, same corner | at most 1.5 |  | % of reading |  | not measured |
-| model error at crest factor 3 | at most 5 |  | % |  | not measured (stretch) |
-| untrimmed conversion gain at 100 mV peak, 10 MHz, against 7.07 V per V rms | at most 12 | 6.1292 | % of nominal | slow | met on the schematic (stretch) |
-| whole macro in normal mode: reading of a 10 MHz trapezoid against a 100 mV peak sine, scaled by their RMS | at most 3 | 1.2128 | % | tt | met on the schematic |
-| whole macro in test mode with the sequencer: wrong pass bits at threshold fractions 0.8 and 1.25 | at most 0 | 0 | bits | tt | met on the schematic |
-| RMS loop response to a 100 to 140 mV peak input step at 10 MHz | at most 10 | 0.87132 | % | slow | met on the schematic |
-| phase margin of the offset servo loop around SQIN, at 100 mV peak | at least 45 | 82.376 | degrees | slow | met on the schematic |
-| power-up with 100 mV peak at 10 MHz applied: time from VDDA reaching 90% to VOUT inside a 5% band | at most 10 | 6.4785 | us | fast | met on the schematic |
-| VOUT with zero input, 2 ms after a 10 us VDDA ramp: the loop is alive and has not run away | at least 0.1, at most 5 | 0.19547 | mV | slow | met on the schematic |
-| self-checking sequencer testbench around the detector model | at most 0 |  |  |  | not measured |
-| Icarus reset test, outputs with an unknown value | at most 0 |  |  |  | not measured |
-| stock OpenROAD flow, routing and DRC violations | at most 0 |  |  |  | not measured |
-| worst setup or hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  | not measured |
-| worst setup or hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  | not measured |
-| replica pedestal over the main one at zero input, Ib from 10 nA to 150 uA; never negative, so the zero-input state keeps its equilibrium | at least 0 | 0.58393 | % | fast | met on the schematic |
-| conformance error at 100 MHz, 40 to 200 mV peak, normalised at 100 mV peak and 10 MHz | at most 5 | 32.174 | % of reading | fast | missed on the schematic |
-| conformance error at 100 MHz, 20 mV peak, normalised at 100 mV peak and 10 MHz | at most 10 | 81.84 | % of reading | fast | missed on the schematic |
-| transconductor Gm into the squarer at 1.5 V common mode | at least 0.9, at most 1.1 | 1.0687 | mS | fast | met on the schematic |
-| transconductor systematic output offset, servo absent | at least -0.5, at most 0.5 | 0.078012 | uA | slow | met on the schematic |
-| test level error, worst of 25, 50 and 100 uA | at most 1 | 0.87802 | % | tt, 3sigma of 10 samples | met on the schematic |
-| current into SQIN with TEN low | at most 10 | 0.24219 | nA | fast | met on the schematic |
-| level shifter delay into 50 fF | at most 5 | 2.3612 | ns | slow | met on the schematic |
-| level shifter output edge into 50 fF | at most 2 | 0.69995 | ns | fast | met on the schematic |
-| comparator resolves ±1 mV at 0.08, 0.24 and 0.5 V common mode | at least 1 | 1 |  | tt | met on the schematic |
-| comparator input offset at 0.24 V with unequal tap impedances, three sigma of ten seeds | at most 3.5 | 1.9908 | mV | tt, 3sigma of 10 samples | met on the schematic |
+The figures below were measured with `signoff sim` while the design was closed, one bench at a time, on the extracted core unless said. They are not the output of a whole sign-off run. Where a figure was taken with the 40u/1u squarer devices that preceded the 60u/1u devices of this revision, the table says so.
 
-The CI run above took 2489 s of wall time on 8 cores, of which 2470 s were the spec check. Its longest single run was whole_test at one corner, 950 s; one seed of the trip bench took up to 165 s and one seed of the conformance bench up to 261 s, all measured while the runs shared the 8 cores.
+| Row | Limit | Measured | Where |
+|---|---|---|---|
+| conformance from 40 to 200 mV at 10 MHz, ten seeds | at most 5 % | 1.95 % | fast, 60u/1u devices (40u/1u gave 5.28 %) |
+| conformance at 20 mV at 10 MHz, ten seeds | at most 10 % | 1.77 % | fast, 60u/1u devices (40u/1u gave 9.31 %) |
+| conformance without mismatch, 20 / 40 to 200 mV | | 1.1 / 0.6 %, 3.4 / 1.6 %, 0.7 / 1.2 % | tt, slow, fast, 60u/1u devices |
+| added error at 100 MHz, 100 mV | at most 5 % | 1.5 %, 3.1 %, 4.9 % | slow, tt, fast, 40u/1u devices |
+| conformance at 100 MHz, 40 mV / 20 mV | 5 % / 10 % | 12.7 % / 30.0 % | fast, 40u/1u devices (missed, pending) |
+| trip at 100 uA, ten seeds | at most 15 % | 9.5 % | slow, 40u/1u devices |
+| ripple at 200 mV | at most 4 % | 0.83 % | fast, 40u/1u devices |
+| settling from zero to 100 mV | at most 10 us | 1.60 us | fast, 40u/1u devices |
+| settling after a 100 to 140 mV step, within 0.5 % | at most 5 us | 0.58 us | fast, 40u/1u devices |
+| servo phase margin at 20 mV, 70 uA, 200 mV | at least 45 degrees | 72.8 degrees or more | every corner, schematic |
+| servo phase margin at zero input | at least 45 degrees | 10.6 degrees | slow (missed, pending) |
+
+The whole of `.ci/run` was started on a clean clone of the commit that first held this design, and its wall time is not recorded here because the run had not finished when this page was written. Each bench's CPU time at tt is noted beside it in `signoff/dorms.toml`. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
