@@ -60,7 +60,7 @@ The figures below were measured with `signoff sim` while the design was closed, 
 | servo phase margin at 20 mV, 70 uA, 200 mV | at least 45 degrees | 72.8 degrees or more | every corner, schematic |
 | servo phase margin at zero input | at least 45 degrees | 10.6 degrees | slow (missed, pending) |
 
-The whole of `.ci/run` was started on a clean clone of the commit that first held this design, and its wall time is not recorded here because the run had not finished when this page was written. Each bench's CPU time at tt is noted beside it in `signoff/dorms.toml`. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
+The whole of `.ci/run` was started on a clean clone of the commit that first held this design, and it was still running after 42 minutes on 8 cores, against the 30-minute target, with hf, acquisition and whole_test at tt and fast not yet finished. Its final wall time is therefore not recorded here. From that run, with the 60u/1u squarer: conformance with ten seeds at every corner reads at most 2.42 % from 40 to 200 mV and 4.89 % at 20 mV (slow sample 4), trip at most 8.5 % (30 runs), ripple at most 1.01 %, settling at most 1.38 us, the 0.5 % step settling at most 0.69 us, supply current 2.58 mA at tt, start-up at most 6.84 us (slow), and zero-input VOUT 0.41 to 1.02 mV. Each bench's CPU time at tt is noted beside it in `signoff/dorms.toml`. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
