@@ -9,7 +9,7 @@ XM1   ISA  V1    SQIN SQIN sg13_hv_pmos w=60u  l=1u   ng=6   ; matches M2, own w
 XM3   ISA  SQIN  VDDA VDDA sg13_hv_pmos w=60u  l=1u   ng=6   ; copy of M2 into ISA, no cascode so its drain is the quiet ISA
 
 * bias pair, sets VDDA - V1 to 2 VSG(Ib)
-XM6   MID  MID   VDDA VDDA sg13_hv_pmos w=60u  l=1u   ng=6   ; matches M2, MID is SQIN at zero input
+XM6   MID  MID   VDDA VDDA sg13_hv_pmos w=60u  l=1u   ng=6   ; matches M2, Ib copy point for the servo tail
 XM4   V1   V1    MID  MID  sg13_hv_pmos w=60u  l=1u   ng=6   ; matches M1, Ib sunk at V1 by the array
 
 * replica at zero input, carries the pedestal 2 Ib
