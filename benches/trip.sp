@@ -24,6 +24,8 @@ RREF  VDDA  IBIAS 1g
 * The bench clock runs only from 80 ns before each window to 20 ns after
 * it, because its edges cost most of the run time. It is stopped and started
 * while it is low, and the chop runs on throughout.
+* Steps are at most 5 ns, because the test current is a square wave whose
+* edges set the step. Steps of 2 ns gave the same trip on two tt seeds.
 .control
 save v(cmp) v(vddd)
 set low = 21e-6
@@ -31,7 +33,7 @@ set high = 29e-6
 set middle = 25e-6
 set failed = 0
 stop when time = 20n
-tran 2n 6.2u 0 2n
+tran 5n 6.2u 0 5n
 let vd = v(vddd)[length(v(vddd)) - 1]
 let until = 0
 foreach settle 2e-6 0.9e-6 0.6e-6 0.4e-6 0.2e-6

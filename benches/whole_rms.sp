@@ -26,14 +26,14 @@ RSN   SN    INN   50
 * each shape read over the last microsecond
 .control
 save v(vout) v(sp) v(sn)
-tran 2n 6u 0 2n
+tran 2n 8u 0 2n
 let vin = v(sp) - v(sn)
 wrdata whole_rms_sine.txt v(vout) vin
 destroy all
 alterparam sine = 0
 alterparam trapezoid = 0.1
 reset
-tran 2n 6u 0 2n
+tran 2n 8u 0 2n
 let vin = v(sp) - v(sn)
 wrdata whole_rms_trapezoid.txt v(vout) vin
 .endc

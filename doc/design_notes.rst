@@ -176,10 +176,17 @@ which lowers the 100 MHz readings further.
 1.14 Drift of the first conformance reading
 -------------------------------------------
 
-The conformance staircase starts at 100 mV from the zero-input operating
-point. With 60u/1u squarer devices the first reading still fell by 0.15 to
-0.22 %/us at fast after 5 us, on four of ten seeds. Its hold is now 6 us, and
-the 40 and 20 mV holds are 5 and 7 us.
+The conformance staircase first started at 100 mV from the zero-input
+operating point and stepped down. With 60u/1u squarer devices the first
+reading still fell by 0.15 to 0.22 %/us at fast after 5 us, on four of ten
+seeds, and the falls to 40 and 20 mV needed 3.2 and 5.2 us to come within
+0.2 % (fast, nominal). The loop settles much faster after a rise, because the
+squarer's output then exceeds the diode current by a wide margin. The
+staircase now climbs from 20 mV to 200 mV, with an 8 us hold for 20 mV, which
+starts from the floor, and 2 to 3 us for the others. At fast and at slow
+(nominal, extracted core) every window then drifts by 0.085 %/us or less,
+the readings moved by at most 0.33 % against the falling staircase, and the
+run takes 19.5 us instead of 28 us.
 
 1.15 Trip bisection read a settled low output as a failed measure
 ------------------------------------------------------------------
@@ -188,3 +195,18 @@ The trip bench presets each comparator mean to -1 so that a failed measure
 is caught. A low comparator output averages a few nV below zero, and the test
 for a failed measure took any negative value, so nine of ten slow seeds
 reported no trip. The test now looks for the preset alone.
+
+1.16 CI time
+------------
+
+The whole CI run on a clean clone took 3661 s on 8 cores, against 1800 s.
+Single runs at the fast corner on the extracted core, with five others
+sharing the machine, took 940 s for whole_test, 480 s for hf, 360 s for
+acquisition, 144 s for a conformance seed and 111 s for a trip seed. The
+comparator decisions and chop edges set the step in the test-mode benches,
+so a maximum step of 2 or 5 ns in place of 1 ns did not shorten whole_test,
+and 5 ns shortened trip by about 15 %, with the same trip on two tt seeds.
+The rising conformance staircase (note 1.14) cuts each of its 33 runs by
+about 30 %. The configuration now lists the three longest benches first, so
+that their runs start first and end inside the run of the ten-seed rows.
+

@@ -20,15 +20,15 @@ ACQUISITION_BAND_PCT  = 5.0
 
 # Staircases as (level in mV peak, end of its hold in s), in the order the
 # decks apply them. Each reading is the last WINDOW of its hold.
-CONFORMANCE_STAIRCASE = ((100, 6e-6), (200, 9e-6), (140, 12e-6),
-                         (70, 16e-6), (40, 21e-6), (20, 28e-6))
+CONFORMANCE_STAIRCASE = ((20, 8e-6), (40, 11e-6), (70, 13.5e-6),
+                         (100, 15.5e-6), (140, 17.5e-6), (200, 19.5e-6))
 HF_REFERENCE_END      = 5e-6
 HF_STAIRCASE          = ((100, 5e-6), (40, 9e-6), (20, 14e-6), (200, 17e-6))
 
 # single-window benches: end of the record, and input or step times
 RIPPLE_END            = 5e-6
 SUPPLY_END            = 5e-6
-WHOLE_RMS_END         = 6e-6
+WHOLE_RMS_END         = 8e-6
 SETTLING_INPUT_START  = 1e-6
 SETTLING_END          = 8e-6
 STEP_TIME             = 5e-6

@@ -28,7 +28,7 @@ def with_ripple(time, vout, ripple=0.0, frequency=figures.IF_FREQUENCY):
     return vout * (1 + ripple * np.sin(2 * math.pi * 2 * frequency * time))
 
 
-def staircase(time, steps, tau=0.2e-6, drift_pct_us=0.0):
+def staircase(time, steps, tau=0.1e-6, drift_pct_us=0.0):
     """Levels in V held until each end, each approached with time constant tau."""
     vout = np.zeros_like(time)
     previous, begin = 0.0, 0.0
@@ -88,7 +88,7 @@ def test_conformance_unsettled_level_shows_in_drift(tmp_path):
 
 
 def test_conformance_short_record_fails(tmp_path):
-    time = time_axis(20e-6)
+    time = time_axis(figures.CONFORMANCE_STAIRCASE[-1][1] - 2e-6)
     write_trace(tmp_path / "conformance.txt", time, np.full_like(time, 0.5))
     with pytest.raises(ValueError):
         figures.conformance(tmp_path)
