@@ -201,16 +201,20 @@ def acquisition(folder):
         vout = signals["vout"]
         final, drifts[name] = reading(time, vout, frequency, ACQUISITION_END)
         smooth_time, smooth = centred_average(time, vout, frequency)
+        figures[f"final_{name}_mv"] = final * 1e3
+        figures[f"floor_{name}_mv"] = measure.mean(time, vout, frequency, 0.0,
+                                                   ACQUISITION_INPUT) * 1e3
+
+        # An input not acquired leaves its time unprinted, so its row fails as not measured
+        # while the other half is still judged.
         try:
             settle = measure.settle_time(smooth_time, smooth, final, ACQUISITION_BAND_PCT,
                                          ACQUISITION_INPUT)
         except ValueError as error:
-            raise ValueError(f"20 mV at {name} not acquired by the end of the record "
-                             f"(VOUT {1e3 * smooth[-1]:.3g} mV): {error}") from None
+            print(f"20 mV at {name} not acquired by the end of the record "
+                  f"(VOUT {1e3 * smooth[-1]:.3g} mV): {error}", file=sys.stderr)
+            continue
         figures[f"acquire_{name}_us"] = settle * 1e6
-        figures[f"final_{name}_mv"] = final * 1e3
-        figures[f"floor_{name}_mv"] = measure.mean(time, vout, frequency, 0.0,
-                                                   ACQUISITION_INPUT) * 1e3
     figures.update(drift_figures(drifts))
     return figures
 

@@ -230,6 +230,20 @@ def test_acquisition_times(tmp_path, slow):
     assert result["drift_pct_us"] < 0.2
 
 
+def test_acquisition_not_acquired_leaves_its_time_out(tmp_path):
+    time, vout = acquisition_trace(0.5e-6, figures.IF_FREQUENCY)
+    write_trace(tmp_path / "acquisition_10mhz.txt", time, vout)
+
+    # still leaving the floor at the end of the record
+    time = time_axis(figures.ACQUISITION_END, figures.HF_FREQUENCY, 20)
+    vout = 2e-4 + 0.02 * np.exp((time - figures.ACQUISITION_END) / 0.5e-6)
+    write_trace(tmp_path / "acquisition_100mhz.txt", time, vout)
+    result = figures.acquisition(tmp_path)
+    assert result["acquire_10mhz_us"] == pytest.approx(entry_time_us(0.5e-6), rel=0.02)
+    assert "acquire_100mhz_us" not in result
+    assert result["drift_100mhz_pct_us"] > 0.2
+
+
 def test_acquisition_missing_run_fails(tmp_path):
     time = time_axis(figures.ACQUISITION_END)
     write_trace(tmp_path / "acquisition_10mhz.txt", time, np.full_like(time, 0.1))
