@@ -32,13 +32,17 @@ XMFS1 BOOT  IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; bias unit, 5 uA
 XMFS2 BOOT  IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; bias unit, 5 uA
 
 * sense OTA, SQIN on the diode side so a rise of SQIN raises VC
-XMA   DN    SENSE TS   VSS  sg13_hv_nmos w=8u   l=80u        ; 640 um2 for offset
-XMB   VC    SENSER TS  VSS  sg13_hv_nmos w=8u   l=80u        ; as XMA
+* Keep the pair's channel length near 40u. At zero input each side carries about 7 nA in weak
+* inversion, where the channel's transit time grows as L squared and puts a right-half-plane
+* zero into the pair's transconductance (110 kHz at slow with L = 80u, on top of the crossover).
+* A shorter channel at the same area lowers VGS and the floor of VC, which XMO needs at fast.
+XMA   DN    SENSE TS   VSS  sg13_hv_nmos w=16u  l=40u        ; 640 um2 for offset, transit zero near 340 kHz at zero input
+XMB   VC    SENSER TS  VSS  sg13_hv_nmos w=16u  l=40u        ; as XMA
 XMLA  DN    DN    VDDA VDDA sg13_hv_pmos w=8u   l=10u        ; small area keeps the mirror pole above the crossover at low Ib
 XMLB  VC    DN    VDDA VDDA sg13_hv_pmos w=8u   l=10u        ; as XMLA
 
 * integrating capacitor
-XCI   VDDA  VC    cap_cmim w=36u l=36u                       ; about 2 pF, crossover 60 to 90 kHz from 20 to 200 mV
+XCI   VDDA  VC    cap_cmim w=36u l=36u                       ; about 2 pF, crossover 90 to 105 kHz from 20 to 200 mV
 
 * output source and sink
 XMO   SQIN  VC    VDDA VDDA sg13_hv_pmos w=2u   l=0.5u       ; narrow for SQIN, 25 uA at the centre of the range

@@ -207,6 +207,47 @@ comparator decisions and chop edges set the step in the test-mode benches,
 so a maximum step of 2 or 5 ns in place of 1 ns did not shorten whole_test,
 and 5 ns shortened trip by about 15 %, with the same trip on two tt seeds.
 The rising conformance staircase (note 1.14) cuts each of its 33 runs by
-about 30 %. The configuration now lists the three longest benches first, so
-that their runs start first and end inside the run of the ten-seed rows.
+about 30 %. ngspice had been solving with its default sparse solver. KLU
+ran the same trip seed in 94 s instead of 128 s, with 13,112 time points
+against 13,097 and the same comparator means to five digits, so the
+configuration selects it. The configuration also lists the three longest
+benches first, so that their runs start first and end inside the run of the
+ten-seed rows.
 
+
+1.17 Ratio of the averaging array
+---------------------------------
+
+The dorms_avg rows ib8a_ratio and ib8b_ratio hold the sigma of each 8:1 ratio
+to 0.1 %, the block budget of 0.2 % at 2 sigma. Ten seeds of the drawn array
+read 1.00 and 1.06 % at tt (avg_ratio bench, extracted). The ratio rests on
+the single diode unit, 10u/4u, whose threshold sigma is 7 mV·um over the root
+of 40 um², about 1.1 mV. At 8.75 uA a unit (Ib = 70 uA) runs near
+gm/Id = 10 /V, so the diode alone gives about 1.1 % of current. Meeting 0.1 %
+at the same overdrive needs about 110 times the unit area, some 0.2 mm² for
+the 49 units, and the overdrive cannot grow much, because V1 must stay above
+the array's drain voltage plus a cascode's saturation voltage at 3.0 V and
+-40 C. The ratio error is a gain error of the loop, half its size in the
+reading. The conformance rows normalise it out, and the trip row holds it
+within its limit (at most 8.5 % of 15 over ten seeds at every corner). The
+two rows therefore stay open. Only this one sizing was drawn.
+
+1.18 Servo margin at zero input
+-------------------------------
+
+The servo bench read 29.5 degrees of phase margin at zero input at slow, with
+a crossover of 88 kHz. The tail then carries about 15 nA, so each 8u/80u
+input device runs at about 7 nA in weak inversion. There the channel's
+transit time grows as L², and the channel charge puts a right-half-plane zero
+into the pair's transconductance, at about 110 kHz with L = 80 um. With the
+mirror pole it took about 55 degrees at the crossover, and a 5 nA step into
+SQIN overshot by 51 % after first moving the wrong way (scratch probe deck at
+slow). Shortening the PMOS mirror to 8u/4u had left the margin at 29.9
+degrees. The pair is now 16u/40u, the same 640 um², so its offset is
+unchanged, and the zero lies near 340 kHz. The servo bench now reads at least
+58.5 degrees at zero input and 72.6 degrees at 20 mV, 70 uA and 200 mV at
+every corner, with a smaller residual and a wider range. The shorter pair has
+a lower gate-source voltage, which raises the floor of VC. At fast with zero
+input, where SQIN sits 0.37 V below VDDA and XMO is in triode, the servo
+leaves 184 nA into the squarer instead of 125 nA. VOUT at zero input then
+reads 1.26 mV at fast (zero_input bench), inside its 0.1 to 5 mV row.
