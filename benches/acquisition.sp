@@ -18,6 +18,11 @@ RREF  VDDA  IBIAS 1g
 .include benches/common/sine.inc
 .include benches/common/detector.inc
 
+* KLU solves this deck in about three quarters of the time of the default
+* solver. It is chosen only in the long benches, because it stopped on
+* "timestep too small" in zero_input at ss, 3.6 V and -40 C.
+.options klu
+
 .control
 save v(vout)
 tran 2n 12u 0 2n

@@ -16,8 +16,8 @@ RREP  rep  0 1meg
 
 * output mirror diode and its cascode, as in dorms_out
 VPO   ibo  ibol 0
-XLP1  g1   g1   vdda vdda sg13_hv_pmos w=80u l=2u ng=8
-XLP1C ibol ibol g1   g1   sg13_hv_pmos w=80u l=2u ng=8
+XLP1  g1   g1   vdda vdda sg13_hv_pmos w=112u l=2.8u ng=8
+XLP1C ibol ibol g1   g1   sg13_hv_pmos w=112u l=2.8u ng=8
 
 * bias pair M4 over M6, as in dorms_sq
 VPB   v1   v1l  0

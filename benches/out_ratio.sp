@@ -40,7 +40,7 @@ let r_out = v(vout)/50u
 let r_load = 1/(1/r_out - 1/10meg)
 let r_rep = v(vrep)/50u
 * nominal copy ratio, XP2 over XP1 in the cell
-let copy = 82/80
+let copy = 114.8/112
 let mirror = 100*($v_copy/r_out/(copy*70u) - 1)
 let load = 100*(r_load/r_rep - 1)
 let tap = v(vtap)/v(vout)

@@ -26,6 +26,11 @@ RREF  VDDA  IBIAS 1g
 * while it is low, and the chop runs on throughout.
 * Steps are at most 5 ns, because the test current is a square wave whose
 * edges set the step. Steps of 2 ns gave the same trip on two tt seeds.
+* KLU solves this deck in about three quarters of the time of the default
+* solver. It is chosen only in the long benches, because it stopped on
+* "timestep too small" in zero_input at ss, 3.6 V and -40 C.
+.options klu
+
 .control
 save v(cmp) v(vddd)
 set low = 21e-6

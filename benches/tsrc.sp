@@ -44,15 +44,15 @@ RMID  middrv mid 100
 
 * replica load, 9 units
 VPREP vrep r0 0
-XR1   r0 r1 0 rppd w=2u l=5.8u
-XR2   r1 r2 0 rppd w=2u l=5.8u
-XR3   r2 r3 0 rppd w=2u l=5.8u
-XR4   r3 r4 0 rppd w=2u l=5.8u
-XR5   r4 r5 0 rppd w=2u l=5.8u
-XR6   r5 r6 0 rppd w=2u l=5.8u
-XR7   r6 r7 0 rppd w=2u l=5.8u
-XR8   r7 r8 0 rppd w=2u l=5.8u
-XR9   r8 0  0 rppd w=2u l=5.8u
+XR1   r0 r1 0 rppd w=3.2u l=9.43u
+XR2   r1 r2 0 rppd w=3.2u l=9.43u
+XR3   r2 r3 0 rppd w=3.2u l=9.43u
+XR4   r3 r4 0 rppd w=3.2u l=9.43u
+XR5   r4 r5 0 rppd w=3.2u l=9.43u
+XR6   r5 r6 0 rppd w=3.2u l=9.43u
+XR7   r6 r7 0 rppd w=3.2u l=9.43u
+XR8   r7 r8 0 rppd w=3.2u l=9.43u
+XR9   r8 0  0 rppd w=3.2u l=9.43u
 
 * settled part of each chop half, 30 ns after the edge, for the measurement only
 VMASK mask 0 pulse(0 1 80n 0.1n 0.1n 69.8n 100n)

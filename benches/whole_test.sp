@@ -67,6 +67,11 @@ CDN   DONE  0     50f
 * run at trtol 1.
 .options xtrtol=7
 
+* KLU solves this deck in about three quarters of the time of the default
+* solver. It is chosen only in the long benches, because it stopped on
+* "timestep too small" in zero_input at ss, 3.6 V and -40 C.
+.options klu
+
 * The third level's decisions end at 20.85 us.
 .control
 save v(pass0) v(pass1) v(pass2) v(done) v(vddd)

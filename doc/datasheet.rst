@@ -18,13 +18,13 @@ at zero input removes. The remainder is averaged by an NMOS diode with a
 20 pF MIM capacitor, whose 8-unit copies return Ib to the squarer's bias pair
 and to the output mirror. In steady state Ib equals the RMS input current, so
 the squarer clips at a crest factor of 4. The output mirror copies Ib into a
-load of nine rppd units, the same unit as the degeneration, so the conversion
+load of nine rppd units of the degeneration unit's resistance, so the conversion
 gain is a resistor ratio times Gm·Rdeg.
 
 Three details set the accuracy. Both gates of the replica sit about 2 mV
 beyond their counterparts in the main squarer, in two equal halves, which
 cancels the moderate-inversion excess of the law at low level without moving
-the replica's input node SQR. An offset servo with a crossover near 75 kHz
+the replica's input node SQR. An offset servo with a crossover of 90 to 105 kHz
 nulls the mean current into SQIN by comparing SQIN with SQR, which sits where
 SQIN does at zero input, and its tail is a copy of Ib, so its loop gain does
 not follow the level. A floor current of about 12 nA holds the loop alive at
@@ -100,7 +100,7 @@ analog top level.
    * - TCLK
      - input
      - VDDD
-     - tester clock, 10 MHz
+     - tester clock, 10 MHz nominal, at most 20 MHz
    * - PASS[2:0]
      - output
      - VDDD
@@ -378,8 +378,7 @@ The following are known and open in this revision.
   100 MHz. The 60u/1u devices of this revision read lower still. 100 mV at
   100 MHz stays within 5 % of its 10 MHz reading, and 20 mV is not acquired
   from zero input at 100 MHz within 11.5 us.
-- The servo's phase margin at zero input is 10.6 degrees at slow.
-- The 8:1 ratio of the averaging array and the output mirror ratio miss their
-  block budgets with ten seeds. Both are gain errors, which the conformance
-  rows normalise out and the trip row holds within its limit.
+- The 8:1 ratio of the averaging array misses its block budget with ten
+  seeds. It is a gain error, which the conformance rows normalise out and the
+  trip row holds within its limit.
 The figures of sections 3 and 5 come from ``signoff run signoff/dorms.toml`` as ``.ci/run`` ran it on a clean clone of commit 0a8e045.

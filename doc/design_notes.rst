@@ -209,8 +209,10 @@ and 5 ns shortened trip by about 15 %, with the same trip on two tt seeds.
 The rising conformance staircase (note 1.14) cuts each of its 33 runs by
 about 30 %. ngspice had been solving with its default sparse solver. KLU
 ran the same trip seed in 94 s instead of 128 s, with 13,112 time points
-against 13,097 and the same comparator means to five digits, so the
-configuration selects it. The configuration also lists the three longest
+against 13,097 and the same comparator means to five digits. KLU stopped on
+"timestep too small" in zero_input at the ss, 3.6 V, -40 C crossing, where
+the default solver runs through, so only the five longest benches (whole_test,
+hf, acquisition, conformance and trip) select it in their decks. The configuration also lists the three longest
 benches first, so that their runs start first and end inside the run of the
 ten-seed rows.
 
@@ -251,3 +253,106 @@ a lower gate-source voltage, which raises the floor of VC. At fast with zero
 input, where SQIN sits 0.37 V below VDDA and XMO is in triode, the servo
 leaves 184 nA into the squarer instead of 125 nA. VOUT at zero input then
 reads 1.26 mV at fast (zero_input bench), inside its 0.1 to 5 mV row.
+
+1.19 Corner crossings
+---------------------
+
+``make crossings`` ran the short benches and the conformance staircase once,
+without mismatch, at the six crossings of the plan, on the cells of the
+commit that shortened the servo's input pair (extracted core, 867 s). The
+table below gives the figures that come nearest their rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_low_hot
+     - ff_cold
+     - ss_cold_contention
+     - ff_wcs_passives
+     - ss_bcs_passives
+   * - Gm (0.9 to 1.1 mS)
+     - 0.905
+     - 1.052
+     - 1.154
+     - 0.985
+     - 0.966
+     - 1.078
+   * - conformance at 20 mV (%)
+     - 0.96
+     - 0.73
+     - 2.41
+     - 3.67
+     - 2.09
+     - 0.37
+   * - conformance from 40 to 200 mV (%)
+     - 0.69
+     - 1.14
+     - 1.05
+     - 1.76
+     - 0.84
+     - 0.96
+   * - worst conformance drift (%/us)
+     - 0.229
+     - 0.018
+     - 0.008
+     - 0.059
+     - 0.085
+     - 0.010
+   * - servo margin at zero input (degrees)
+     - 120.6
+     - 131.1
+     - 56.8
+     - 57.4
+     - 99.0
+     - 85.7
+   * - VOUT at zero input (mV)
+     - 1.15
+     - 2.59
+     - 0.39
+     - 0.36
+     - 0.64
+     - 0.59
+   * - squarer input pole at 70 uA (MHz)
+     - 377
+     - 379
+     - 489
+     - 487
+     - 429
+     - 421
+
+Every row holds at every crossing except the transconductor's Gm at ff_cold
+(ff, 3.3 V, -40 C, bcs passives), which reads 1.154 mS against 1.1. The
+rppd sheet spread alone (234 to 286 ohm/sq between the passive corners)
+fills the window, so the case stays open as a row of the project's own. At
+ss_hot the 100 mV step of the rising staircase still drifts by 0.229 %/us,
+above the 0.2 %/us that the conformance_drift row allows at the sign-off
+corners. At ss_cold_contention the zero_input run stopped on "timestep too
+small" with KLU, and the value above comes from the default solver, which the
+zero_input bench uses. The r3_cmc vmax warnings name the rppd body terminal
+(V(i2,c), on XRD1 to XRD6 of the transconductor and on the extracted output
+loads). In the run logs of conformance at fast and of a trip seed at slow
+every such warning comes before the first transient solution, while the
+operating point is searched. In the gm bench they appear on XRD3 within its
+DC sweeps, which were not traced further. The kit's rppd model sets no vmax
+of its own, so the limit in the warnings is the r3_cmc default.
+
+1.20 Output mirror and load matching
+------------------------------------
+
+The dorms_out rows read 0.267 % (mirror ratio) and 0.159 % (load ratio) over
+their ten seeds, against 0.25 and 0.15. Four hundred seeds of the same bench
+(scratch runs) gave 0.271 % and 0.211 %, so the ten seeds are a sample and the
+load row had been near its limit by chance. The mirror is now 112u/2.8u with a
+114.8u/2.8u copy (the same W/L of 40 and the same 1.025 ratio, with fingers on
+the 5 nm grid), and the load units are 3.2u x 9.43u. The ten seeds read
+0.168 % and 0.102 %, and 400 seeds about 0.21 % and 0.12 %. A first try at
+102.4u/2.56u with 2.5u x 7.31u units read 0.174 % for the load over 100 seeds.
+The unit resistance moved by +0.09 %, and the load units no longer have the
+degeneration's shape, 2u x 5.8u. Over the three passive corners from -40 to
+85 C the new unit stays within -0.23 to +0.34 % of the old one, a gain shift
+that the conformance rows normalise out. Drawing the larger devices needed
+the layout script to place its gate tracks and well rows from the finger
+height, since fixed tracks had shorted IBO to VDDA, and to refuse sizes off
+the grid.

@@ -25,9 +25,25 @@ R_N   = sum(name.startswith("XRL") for name in CELL)
 COUT  = um(CELL["XCO1"]["w"])
 CTAP  = um(CELL["XCT1"]["w"])
 
+GRID = 0.005
+
+
+def grid(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# The PCells draw each finger and strip from these sizes, so a size off the
+# grid cannot be mended by placement and is refused here.
+for name, value in (("XP1 finger", P1_W / P_NG), ("XP2 finger", P2_W / P_NG),
+                    ("mirror length", P_L), ("rppd width", R_W), ("rppd half width", R_W / 2),
+                    ("rppd length", R_L)):
+    if abs(value - grid(value)) > 1e-6:
+        sys.exit(f"dorms_out: {name} {value:g} um is off the {GRID * 1000:g} nm grid")
+
 HALF   = P_NG // 2                 # each mirror device drawn as two halves
 FINGER = P_L + 0.38
 HALF_X = HALF * FINGER + 0.3       # width of one half
+HEIGHT = max(P1_W, P2_W) / P_NG    # finger width, tallest mirror device
 GAP    = 1.2                       # between devices in one well
 WELLS  = 4.5                       # between actives of wells on different nets
 R_PITCH = R_W + 1.0
@@ -41,7 +57,7 @@ CENTRE = 25.0
 # --------------------------------------------------------------------------
 
 strips = 2 * R_N + 2
-left = CENTRE - strips * R_PITCH / 2
+left = grid(CENTRE - strips * R_PITCH / 2)
 unit = sheet.pcell("rppd", w=f"{R_W:g}u", l=f"{R_L:g}u", b="0")
 TOP_PAD, BOTTOM_PAD = R_L + 0.28, -0.28
 LANE = {("L", "top"): R_L + 1.03, ("R", "top"): R_L + 1.63,
@@ -97,14 +113,14 @@ for k in range(0, strips, 3):
 Y1 = R_L + 7.5
 row1 = [("dummy", 1), ("XP1", HALF), ("XP2", HALF), ("XP2", HALF), ("XP1", HALF), ("dummy", 1)]
 widths = [n * FINGER + 0.3 for _, n in row1]
-x = CENTRE - (sum(widths) + GAP * (len(row1) - 1)) / 2
+x = grid(CENTRE - (sum(widths) + GAP * (len(row1) - 1)) / 2)
 first_x = x
 TRACK1 = {"G1": 2.8, "D2": 6.8}
-GATE1 = {"G1": 11.4, "VDDA": 12.0}
+GATE1 = {"G1": HEIGHT + 1.15, "VDDA": HEIGHT + 1.75}
 mirror = []
 for (name, fingers), width in zip(row1, widths):
     if name == "dummy":
-        device = sheet.mos("pmosHV", 10 * fingers, P_L, fingers, x, Y1)
+        device = sheet.mos("pmosHV", HEIGHT * fingers, P_L, fingers, x, Y1)
         for stripe in device.stripes:
             sheet.rect("Metal1", stripe - 0.08, Y1 - 2.0, stripe + 0.08, Y1)
         sheet.jog(device.pad[0], device.pad[1], Y1 + GATE1["VDDA"])
@@ -118,22 +134,22 @@ for (name, fingers), width in zip(row1, widths):
             sheet.drop(stripe, Y1 + TRACK1[drain])
         sheet.jog(device.pad[0], device.pad[1], Y1 + GATE1["G1"])
     mirror.append(device)
-    x += width + GAP
-last_x = x - GAP
+    x = grid(x + width + GAP)
+last_x = grid(x - GAP)
 
 sheet.place(sheet.pcell("ntap1", w=f"{last_x - first_x:g}u", l="1u"), first_x, Y1 - 2.2)
-sheet.rect("NWell", first_x - 1.0, Y1 - 2.9, last_x + 1.0, Y1 + P2_W / P_NG + 1.0)
+sheet.rect("NWell", first_x - 1.0, Y1 - 2.9, last_x + 1.0, Y1 + HEIGHT + 1.0)
 
 # --------------------------------------------------------------------------
 # Cascodes, A B B A in wells tied to their sources (G1, D2, G1)
 # --------------------------------------------------------------------------
 
-Y2 = Y1 + 16.9
+Y2 = Y1 + HEIGHT + 6.65
 row2 = [("XP1C", "G1", "IBO"), ("XP2C", "D2", "VOUT"), ("XP2C", "D2", "VOUT"), ("XP1C", "G1", "IBO")]
 span = 4 * HALF_X + 2 * WELLS + GAP
-x = CENTRE - span / 2
+x = grid(CENTRE - span / 2)
 TRACK2 = {"G1": 0.8, "D2": 2.8, "IBO": 4.8, "VOUT": 6.8}
-GATE2 = {"IBO": 11.4}
+GATE2 = {"IBO": HEIGHT + 1.15}
 cascodes = []
 for k, (name, source, drain) in enumerate(row2):
     total = P1_W if name == "XP1C" else P2_W
@@ -145,14 +161,14 @@ for k, (name, source, drain) in enumerate(row2):
         sheet.drop(stripe, Y2 + TRACK2[drain])
     sheet.jog(device.pad[0], device.pad[1], Y2 + GATE2["IBO"])
     cascodes.append(device)
-    x += HALF_X + (GAP if k == 1 else WELLS)
+    x = grid(x + HALF_X + (GAP if k == 1 else WELLS))
 
 for group in ([cascodes[0]], cascodes[1:3], [cascodes[3]]):
     x1, x2 = group[0].x, group[-1].x + HALF_X
     sheet.place(sheet.pcell("ntap1", w=f"{x2 - x1:g}u", l="1u"), x1, Y2 - 2.2)
-    sheet.rect("NWell", x1 - 1.0, Y2 - 2.9, x2 + 1.0, Y2 + P2_W / P_NG + 1.0)
+    sheet.rect("NWell", x1 - 1.0, Y2 - 2.9, x2 + 1.0, Y2 + HEIGHT + 1.0)
 
-sheet.rect("ThickGateOx", first_x - 1.3, Y1 - 3.2, last_x + 1.3, Y2 + P2_W / P_NG + 1.3)
+sheet.rect("ThickGateOx", first_x - 1.3, Y1 - 3.2, last_x + 1.3, Y2 + HEIGHT + 1.3)
 
 # --------------------------------------------------------------------------
 # Tracks onto the buses
@@ -161,7 +177,7 @@ sheet.rect("ThickGateOx", first_x - 1.3, Y1 - 3.2, last_x + 1.3, Y2 + P2_W / P_N
 NETS = ["VSS", "VDDA", "G1", "D2", "IBO", "VREP", "VREPTAP", "VTAP", "VOUT"]
 east = max(left + strips * R_PITCH, last_x) + 2.0
 BUS_X = {net: east + 1.0 * k for k, net in enumerate(NETS)}
-bottom, top = LONG["VSS"] - 1.0, Y2 + 14.0
+bottom, top = LONG["VSS"] - 1.0, Y2 + HEIGHT + 3.75
 
 tracks = [(LONG[net], "VSS" if net.startswith("VSS") else net, left) for net in LONG]
 tracks += [(Y1 + y, net, first_x) for net, y in TRACK1.items()]

@@ -9,7 +9,7 @@ squarer gives Iin²/8Ib above a pedestal of 2·Ib that a zero-input replica
 removes, and an NMOS averaging mirror with a MIM capacitor feeds Ib back to
 the squarer at 8:1. Ib therefore equals the input RMS current, with no
 rectifier and no square-root circuit. A PMOS mirror copies Ib into an rppd
-load built from the same unit resistor as the degeneration.
+load built from rppd units of the degeneration unit's resistance.
 
 A clocked test mode serves production testers. A tester current is chopped
 into a square wave at the squarer input, and a StrongARM comparator compares a
