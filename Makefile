@@ -45,11 +45,27 @@ layout:
 typical: deps all layout
 	$(SIGNOFF) sim signoff/dorms.toml whole_rms --corner tt
 
+# The drawn blocks' configurations are short, so they run beside the whole
+# macro's, and their reports are printed after it.
+BLOCK_CONFIGS := $(filter-out signoff/dorms.toml,$(CONFIGS))
+
 signoff: all layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.status ) & \
+	done; \
+	echo "== $(SIGNOFF) run signoff/dorms.toml"; \
+	status=0; $(SIGNOFF) run signoff/dorms.toml || status=$$?; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit $$?; \
-	done
+	  cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

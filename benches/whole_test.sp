@@ -69,8 +69,11 @@ CDN   DONE  0     50f
 
 * KLU solves this deck in about three quarters of the time of the default
 * solver. It is chosen only in the long benches, because it stopped on
-* "timestep too small" in zero_input at ss, 3.6 V and -40 C.
-.options klu
+* "timestep too small" in zero_input at ss, 3.6 V and -40 C. The figures
+* here are pass bits with the threshold 20 % or more from the reading, so
+* reltol 1e-3 is enough. It halves the run time, and every corner gave the
+* same bits as with 1e-4.
+.options klu reltol=1e-3
 
 * The third level's decisions end at 20.85 us.
 .control

@@ -212,9 +212,14 @@ ran the same trip seed in 94 s instead of 128 s, with 13,112 time points
 against 13,097 and the same comparator means to five digits. KLU stopped on
 "timestep too small" in zero_input at the ss, 3.6 V, -40 C crossing, where
 the default solver runs through, so only the five longest benches (whole_test,
-hf, acquisition, conformance and trip) select it in their decks. The configuration also lists the three longest
-benches first, so that their runs start first and end inside the run of the
-ten-seed rows.
+hf, acquisition, conformance and trip) select it in their decks. The
+sign-off run starts the runs in the order of the rows, so whole_test, the
+longest, started 13 minutes into a 36-minute run. Its figures are pass bits
+with thresholds 20 % or more from the reading, and with reltol 1e-3 it ran
+in about half the time with the same bits at every corner, so its deck sets
+that tolerance. The trip bisection kept 1e-4, because at 1e-3 one slow seed of
+ten moved by one bisection step. The three drawn blocks' configurations now
+run beside the whole macro's.
 
 
 1.17 Ratio of the averaging array
