@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/cosim.mk
 
-.PHONY: all deps test typical signoff pending plots crossings layout clean
+.PHONY: all deps test typical signoff pending plots crossings bandwidth layout clean
 
 all: cosim
 
@@ -84,6 +84,11 @@ plots: deps
 # CROSSINGS="ss_hot ff_cold" runs some of them
 crossings: deps all
 	$(PYTHON) benches/crossings/table.py $(if $(CROSSINGS),--corners $(CROSSINGS))
+
+# level staircase from 10 to 100 MHz at tt, slow and fast on the extracted
+# core into build/bandwidth/table.txt, two runs at a time
+bandwidth: deps layout
+	$(PYTHON) benches/bandwidth/table.py
 
 clean:
 	rm -rf build

@@ -78,6 +78,36 @@ def staircase_readings(time, vout, frequency, staircase):
     return readings, drifts
 
 
+def hf_staircase(time, vout, frequency):
+    """Reading and drift of each level of the 100 MHz staircase, keyed by level."""
+    values, drifts = staircase_readings(time, vout, frequency, HF_STAIRCASE)
+    levels = [level for level, _ in HF_STAIRCASE]
+    if sorted(levels) != sorted(HF_LEVELS_MV):
+        raise ValueError(f"staircase levels {levels} differ from {HF_LEVELS_MV}")
+    return dict(zip(levels, values)), dict(zip(levels, drifts))
+
+
+def errors_against(readings, reference):
+    """Error of each level in % of reading, normalised at 100 mV of the reference."""
+    if not (reference > 0 and math.isfinite(reference)):
+        raise ValueError(f"bad reference reading {reference}")
+    for level, value in readings.items():
+        if not (value > 0 and math.isfinite(value)):
+            raise ValueError(f"bad reading {value} at {level} mV")
+    return {level: 100 * (value / level) / (reference / 100) - 100
+            for level, value in readings.items()}
+
+
+def read_frequency(folder):
+    text = (folder / "frequency.txt").read_text().split()
+    if len(text) != 1:
+        raise ValueError(f"frequency.txt holds {text!r}, not one frequency")
+    frequency = float(text[0])
+    if not (frequency > 0 and math.isfinite(frequency)):
+        raise ValueError(f"bad frequency {frequency}")
+    return frequency
+
+
 # --------------------------------------------------------------------------
 # Benches
 # --------------------------------------------------------------------------
@@ -107,21 +137,27 @@ def hf(folder):
     reference, reference_drift = reading(time, signals["vout"], IF_FREQUENCY, HF_REFERENCE_END)
 
     time, signals = read_output(folder, "hf_100meg.txt")
-    values, drifts = staircase_readings(time, signals["vout"], HF_FREQUENCY, HF_STAIRCASE)
+    readings, drifts = hf_staircase(time, signals["vout"], HF_FREQUENCY)
 
-    readings = {level: value for (level, _), value in zip(HF_STAIRCASE, values)}
-    if sorted(readings) != sorted(HF_LEVELS_MV) or len(readings) != len(HF_STAIRCASE):
-        raise ValueError(f"staircase levels {sorted(readings)} differ from {HF_LEVELS_MV}")
-
-    errors = {level: 100 * (readings[level] / level) / (reference / 100) - 100
-              for level in HF_LEVELS_MV}
+    errors = errors_against(readings, reference)
     figures = {f"law_error_100mhz_{level}_pct": errors[level] for level in HF_LEVELS_MV}
     figures["added_error_pct"] = abs(errors[100])
     figures["error_100mhz_40_200_pct"] = abs(measure.worst_abs(errors, (40, 100, 200)))
     figures["error_100mhz_20_pct"] = abs(errors[20])
     named = {"10mhz_100": reference_drift}
-    named.update({f"100mhz_{level}": drift for (level, _), drift in zip(HF_STAIRCASE, drifts)})
+    named.update({f"100mhz_{level}": drift for level, drift in drifts.items()})
     figures.update(drift_figures(named))
+    return figures
+
+
+def bandwidth(folder):
+    frequency = read_frequency(folder)
+    time, signals = read_output(folder, "bandwidth.txt")
+    readings, drifts = hf_staircase(time, signals["vout"], frequency)
+
+    figures = {"frequency_mhz": frequency / 1e6}
+    figures.update({f"reading_{level}_mv": 1e3 * readings[level] for level in HF_LEVELS_MV})
+    figures.update(drift_figures(drifts))
     return figures
 
 
@@ -240,6 +276,7 @@ BENCHES = {
     "whole_rms": whole_rms,
     "trip": trip,
     "acquisition": acquisition,
+    "bandwidth": bandwidth,
 }
 
 

@@ -112,6 +112,45 @@ def test_hf_against_the_reference(tmp_path):
     assert result["drift_pct_us"] < 0.01
 
 
+def bandwidth_trace(folder, frequency, loss=None, stop=None):
+    loss = loss or {}
+    steps = [(GAIN * level * (1 + loss.get(level, 0.0)), end) for level, end in figures.HF_STAIRCASE]
+    time = time_axis(stop or figures.HF_STAIRCASE[-1][1], frequency, 40)
+    folder.mkdir()
+    write_trace(folder / "bandwidth.txt", time, with_ripple(time, staircase(time, steps), 0.005, frequency))
+    (folder / "frequency.txt").write_text(f"{frequency:.6E}\n")
+
+
+def test_bandwidth_losses_against_the_reference(tmp_path):
+    bandwidth_trace(tmp_path / "10meg", 10e6, {200: 0.02})
+    reference = figures.bandwidth(tmp_path / "10meg")
+    assert reference["frequency_mhz"] == pytest.approx(10.0)
+    assert reference["reading_100_mv"] == pytest.approx(1e3 * GAIN * 100, rel=1e-4)
+
+    loss = {20: -0.25, 40: -0.08, 100: -0.03, 200: 0.01}
+    bandwidth_trace(tmp_path / "50meg", 50e6, loss)
+    result = figures.bandwidth(tmp_path / "50meg")
+    assert result["frequency_mhz"] == pytest.approx(50.0)
+    readings = {level: result[f"reading_{level}_mv"] for level in figures.HF_LEVELS_MV}
+    errors = figures.errors_against(readings, reference["reading_100_mv"])
+    for level in figures.HF_LEVELS_MV:
+        assert errors[level] == pytest.approx(100 * loss[level], abs=0.01)
+    assert result["drift_pct_us"] < 0.01
+
+
+def test_bandwidth_short_record_fails(tmp_path):
+    bandwidth_trace(tmp_path / "70meg", 70e6, stop=figures.HF_STAIRCASE[-1][1] - 2e-6)
+    with pytest.raises(ValueError):
+        figures.bandwidth(tmp_path / "70meg")
+
+
+def test_bandwidth_without_its_frequency_fails(tmp_path):
+    bandwidth_trace(tmp_path / "30meg", 30e6)
+    (tmp_path / "30meg" / "frequency.txt").write_text("freq\n")
+    with pytest.raises(ValueError):
+        figures.bandwidth(tmp_path / "30meg")
+
+
 # --------------------------------------------------------------------------
 # Ripple, supply and trip
 # --------------------------------------------------------------------------

@@ -74,11 +74,13 @@ installs what it uses:
 
 `bash .ci/run` runs the tests, draws the core (`make layout`) and then runs
 `signoff run` on every configuration in `signoff/`, and prints the pending
-list. `make signoff` runs the layout and the sign-off alone. Three studies
+list. `make signoff` runs the layout and the sign-off alone. Four studies
 stay outside CI: `make crossings` runs the block benches at the six corner
-crossings into build/crossings/table.txt, `make plots` redraws the datasheet
-figures from the last sign-off run, and `make layout` alone writes the GDS
-into build/layout/ and a picture of each drawn block into doc/figures/.
+crossings into build/crossings/table.txt, `make bandwidth` reads the 100 MHz
+level staircase at 10 to 100 MHz at tt, slow and fast into
+build/bandwidth/table.txt, `make plots` redraws the datasheet figures from the
+last sign-off run, and `make layout` alone writes the GDS into build/layout/
+and a picture of each drawn block into doc/figures/.
 
 ## Tools
 
