@@ -113,11 +113,17 @@ analog top level.
 3. Characteristics
 ==================
 
-The table below is copied from ``spec/table.md`` of the sign-off run of the
-previous revision, whose squarer had a cascoded M3 and whose servo was
-referenced to MID. Every figure in it comes from the schematic. The figures
-of this revision, on the extracted core, are listed in the README until its
-own sign-off run is recorded here.
+3.1 Electrical characteristics
+------------------------------
+
+The table below is ``spec/table.md`` of ``signoff run signoff/dorms.toml`` as
+``.ci/run`` ran it on a clean clone (the run is named at the end of section
+6), with the worst figure over tt, slow and fast, where it was found, and the
+range over every run of the row, ten mismatch seeds a corner where the row
+asks for them. The source column says which netlist was simulated. Where it
+says extracted core, the squarer, the averaging array and the output mirror
+with its loads come from their extracted layouts and every other block from
+its schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -127,53 +133,71 @@ own sign-off run is recorded here.
      - Worst
      - Unit
      - Where
+     - Range
+     - Source
      - Status
    * - conformance error at 10 MHz, 40 to 200 mV peak, after gain normalisation at 100 mV peak, extracted core
      - at most 5
-     - 3.7773
+     - 2.73
      - % of reading
-     - fast sample 3
-     - met on the schematic
+     - slow sample 4
+     - 0.539 to 2.73
+     - extracted core
+     - met
    * - conformance error at 10 MHz, 20 mV peak, after gain normalisation at 100 mV peak, extracted core
      - at most 10
-     - 7.7712
+     - 5.46
      - % of reading
-     - fast sample 3
-     - met on the schematic
+     - slow sample 4
+     - 0.123 to 5.46
+     - extracted core
+     - met
    * - added error at 100 MHz relative to 10 MHz, 100 mV peak, extracted core
      - at most 5
-     - 1.6503
+     - 2.86
      - %
      - slow
-     - met on the schematic
+     - 2.86 to 2.86
+     - extracted core
+     - met
    * - output ripple at 10 MHz, 200 mV peak
      - at most 4
-     - 1.1514
+     - 0.624
      - % p-p of DC output
-     - slow
-     - met on the schematic
+     - fast
+     - 0.459 to 0.624
+     - extracted core
+     - met
    * - settling from zero input to 100 mV peak at 10 MHz, into a 5% band
      - at most 10
-     - 0.7882
+     - 0.665
      - us
-     - fast
-     - met on the schematic
+     - slow
+     - 0.639 to 0.665
+     - extracted core
+     - met
    * - untrimmed test-mode trip current at the 100 uA level, against the threshold current
      - at most 15
-     - 11.625
+     - 9.5
      - % of threshold
-     - slow sample 5
-     - met on the schematic
+     - slow sample 4
+     - 0.5 to 9.5
+     - extracted core
+     - met
    * - total supply current, VDDA at 3.3 V plus VDDD, 200 mV peak at 10 MHz
      - at most 4.5
-     - 3.1491
+     - 2.58
      - mA
      - tt
-     - met on the schematic
+     - 2.58 to 2.58
+     - extracted core
+     - met
    * - model against transistors, conformance error at 10 MHz and 200 mV peak, same corner
      - at most 1.5
      - 
      - % of reading
+     - 
+     - 
      - 
      - not measured
    * - model error at crest factor 3
@@ -181,51 +205,69 @@ own sign-off run is recorded here.
      - 
      - %
      - 
+     - 
+     - 
      - not measured (stretch)
    * - untrimmed conversion gain at 100 mV peak, 10 MHz, against 7.07 V per V rms
      - at most 12
-     - 6.1292
+     - 3.2
      - % of nominal
-     - slow
-     - met on the schematic (stretch)
+     - fast
+     - 0.334 to 3.2
+     - extracted core
+     - met (stretch)
    * - whole macro in normal mode: reading of a 10 MHz trapezoid against a 100 mV peak sine, scaled by their RMS
      - at most 3
-     - 1.2128
+     - 0.0963
      - %
      - tt
-     - met on the schematic
+     - 0.0963 to 0.0963
+     - extracted core
+     - met
    * - whole macro in test mode with the sequencer: wrong pass bits at threshold fractions 0.8 and 1.25
      - at most 0
      - 0
      - bits
      - tt
-     - met on the schematic
+     - 0 to 0
+     - extracted core
+     - met
    * - RMS loop response to a 100 to 140 mV peak input step at 10 MHz
      - at most 10
-     - 0.87132
+     - 7.94e-05
      - %
-     - slow
-     - met on the schematic
+     - fast
+     - 5.65e-05 to 7.94e-05
+     - extracted core
+     - met
    * - phase margin of the offset servo loop around SQIN, at 100 mV peak
      - at least 45
-     - 82.376
+     - 75
      - degrees
-     - slow
-     - met on the schematic
+     - tt
+     - 75 to 75
+     - schematic servo and transconductor, extracted squarer
+     - met
    * - power-up with 100 mV peak at 10 MHz applied: time from VDDA reaching 90% to VOUT inside a 5% band
      - at most 10
-     - 6.4785
+     - 3.25
      - us
-     - fast
-     - met on the schematic
+     - slow
+     - 0 to 3.25
+     - extracted core
+     - met
    * - VOUT with zero input, 2 ms after a 10 us VDDA ramp: the loop is alive and has not run away
      - at least 0.1, at most 5
-     - 0.19547
+     - 0.359
      - mV
      - slow
-     - met on the schematic
+     - 0.359 to 1.26
+     - extracted core
+     - met
    * - self-checking sequencer testbench around the detector model
      - at most 0
+     - 
+     - 
      - 
      - 
      - 
@@ -235,9 +277,13 @@ own sign-off run is recorded here.
      - 
      - 
      - 
+     - 
+     - 
      - not measured
    * - stock OpenROAD flow, routing and DRC violations
      - at most 0
+     - 
+     - 
      - 
      - 
      - 
@@ -247,79 +293,295 @@ own sign-off run is recorded here.
      - 
      - ns
      - 
+     - 
+     - 
      - not measured
    * - worst setup or hold slack at the fast Liberty corner, 5% derate
      - at least 0
      - 
      - ns
      - 
+     - 
+     - 
      - not measured
+   * - drift of VOUT across each conformance reading window, worst level
+     - at most 0.2
+     - 0.106
+     - %/us
+     - fast sample 7
+     - 0.0177 to 0.106
+     - extracted core
+     - met
+   * - drift of VOUT across each 10 and 100 MHz reading window, worst level
+     - at most 0.2
+     - 2.38
+     - %/us
+     - fast
+     - 0.505 to 2.38
+     - extracted core
+     - missed
+   * - drift of VOUT across the ripple window
+     - at most 0.2
+     - 0.00435
+     - %/us
+     - fast
+     - 0.00112 to 0.00435
+     - extracted core
+     - met
+   * - drift of VOUT across the window of the final reading after settling
+     - at most 0.2
+     - 0.000787
+     - %/us
+     - fast
+     - 0.000538 to 0.000787
+     - extracted core
+     - met
+   * - drift of VOUT across the windows before and after the 100 to 140 mV step
+     - at most 0.2
+     - 0.0147
+     - %/us
+     - fast
+     - 0.00306 to 0.0147
+     - extracted core
+     - met
+   * - time after the 100 to 140 mV peak step until the period-averaged VOUT stays within 0.5% of its final value
+     - at most 5
+     - 0.698
+     - us
+     - slow
+     - 0.579 to 0.698
+     - extracted core
+     - met
+   * - drift of VOUT across the supply current window
+     - at most 0.2
+     - 0.00247
+     - %/us
+     - tt
+     - 0.00247 to 0.00247
+     - extracted core
+     - met
+   * - drift of VOUT across the sine and trapezoid windows
+     - at most 0.2
+     - 0.000227
+     - %/us
+     - tt
+     - 0.000227 to 0.000227
+     - extracted core
+     - met
+   * - drift of VOUT across the window of the final reading after power-up
+     - at most 0.2
+     - 4.95e-05
+     - %/us
+     - slow
+     - 1.14e-06 to 4.95e-05
+     - extracted core
+     - met
+   * - acquisition of 20 mV peak at 10 MHz from the zero-input floor, into a 5% band of the final reading
+     - at most 10
+     - 3.18
+     - us
+     - fast
+     - 1.39 to 3.18
+     - extracted core
+     - met
+   * - acquisition of 20 mV peak at 100 MHz from the zero-input floor, into a 5% band of the final reading
+     - at most 10
+     - 8.84
+     - us
+     - fast
+     - 5.12 to 8.84
+     - extracted core
+     - met
+   * - drift of VOUT across the window of each final acquisition reading
+     - at most 0.2
+     - 0.403
+     - %/us
+     - fast
+     - 0.000898 to 0.403
+     - extracted core
+     - missed
    * - replica pedestal over the main one at zero input, Ib from 10 nA to 150 uA; never negative, so the zero-input state keeps its equilibrium
      - at least 0
-     - 0.58393
+     - 0.721
      - %
      - fast
-     - met on the schematic
+     - 0.721 to 1.09
+     - extracted squarer
+     - met
+   * - added error at 100 MHz relative to 10 MHz, 100 mV peak, at the corners beside the specification's slow one
+     - at most 5
+     - 6.99
+     - %
+     - fast
+     - 4.78 to 6.99
+     - extracted core
+     - missed
    * - conformance error at 100 MHz, 40 to 200 mV peak, normalised at 100 mV peak and 10 MHz
      - at most 5
-     - 32.174
+     - 19.4
      - % of reading
      - fast
-     - missed on the schematic
+     - 13.2 to 19.4
+     - extracted core
+     - missed
    * - conformance error at 100 MHz, 20 mV peak, normalised at 100 mV peak and 10 MHz
      - at most 10
-     - 81.84
+     - 43.2
      - % of reading
      - fast
-     - missed on the schematic
+     - 31.6 to 43.2
+     - extracted core
+     - missed
    * - transconductor Gm into the squarer at 1.5 V common mode
      - at least 0.9, at most 1.1
-     - 1.0687
+     - 1.05
      - mS
      - fast
-     - met on the schematic
+     - 0.983 to 1.05
+     - schematic
+     - met
    * - transconductor systematic output offset, servo absent
      - at least -0.5, at most 0.5
-     - 0.078012
+     - -0.06
      - uA
+     - fast
+     - -0.06 to 0.00588
+     - schematic
+     - met
+   * - phase margin of the offset servo loop around SQIN at zero input, Ib near 0.1 uA
+     - at least 45
+     - 58.5
+     - degrees
      - slow
-     - met on the schematic
+     - 58.5 to 130
+     - schematic servo and transconductor, extracted squarer
+     - met
+   * - phase margin of the offset servo loop around SQIN at 20 mV peak, Ib near 14 uA
+     - at least 45
+     - 72.6
+     - degrees
+     - tt
+     - 72.6 to 73
+     - schematic servo and transconductor, extracted squarer
+     - met
+   * - phase margin of the offset servo loop around SQIN at 200 mV peak, Ib near 141 uA
+     - at least 45
+     - 75.3
+     - degrees
+     - slow
+     - 75.3 to 75.8
+     - schematic servo and transconductor, extracted squarer
+     - met
    * - test level error, worst of 25, 50 and 100 uA
      - at most 1
-     - 0.87802
+     - 0.898
      - %
      - tt, 3sigma of 10 samples
-     - met on the schematic
+     - -0.0655 to 0.898
+     - schematic
+     - met
    * - current into SQIN with TEN low
      - at most 10
-     - 0.24219
+     - 0.245
      - nA
      - fast
-     - met on the schematic
+     - 0.179 to 0.245
+     - schematic
+     - met
    * - level shifter delay into 50 fF
      - at most 5
-     - 2.3612
+     - 2.36
      - ns
      - slow
-     - met on the schematic
+     - 1.93 to 2.36
+     - schematic
+     - met
    * - level shifter output edge into 50 fF
      - at most 2
-     - 0.69995
+     - 0.7
      - ns
      - fast
-     - met on the schematic
+     - 0.593 to 0.7
+     - schematic
+     - met
    * - comparator resolves ±1 mV at 0.08, 0.24 and 0.5 V common mode
      - at least 1
      - 1
      - 
      - tt
-     - met on the schematic
+     - 1 to 1
+     - schematic
+     - met
    * - comparator input offset at 0.24 V with unequal tap impedances, three sigma of ten seeds
      - at most 3.5
-     - 1.9908
+     - 1.99
      - mV
      - tt, 3sigma of 10 samples
-     - met on the schematic
+     - -1.81 to 1.99
+     - schematic
+     - met
+
+
+The drawn blocks also have rows of their own, each simulated from its
+extracted layout alone (signoff/dorms_sq.toml, signoff/dorms_avg.toml and
+signoff/dorms_out.toml). They are listed in the README with the run's other
+figures.
+
+3.2 Frequency range
+-------------------
+
+The highest IF frequency at which each level holds its conformance limit is
+given below for each corner. The staircase of 100, 40, 20 and 200 mV peak was
+read at 10, 20, 30, 50, 70 and 100 MHz on the extracted core without
+mismatch, and every reading was normalised at 100 mV peak and 10 MHz of its
+own corner. A level is listed at the highest swept frequency up to which it
+held its limit with a settled reading (drift of 0.2 %/us or less) at every
+swept frequency. The error at that frequency is given in parentheses. The
+figures were made by ``make bandwidth``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - slow
+     - fast
+   * - 20 mV peak (limit 10 %)
+     - 50 MHz (-8.7 %)
+     - 50 MHz (-9.2 %)
+     - 30 MHz (-3.7 %)
+   * - 40 mV peak (limit 5 %)
+     - 50 MHz (-2.9 %)
+     - 50 MHz (-3.4 %)
+     - 50 MHz (-3.2 %)
+   * - 100 mV peak (limit 5 %)
+     - 100 MHz (-4.8 %)
+     - 100 MHz (-2.9 %)
+     - 70 MHz (-2.7 %)
+   * - 200 mV peak (limit 5 %)
+     - 100 MHz (-3.2 %)
+     - 100 MHz (-0.9 %)
+     - 70 MHz (-2.9 %)
+
+At the next swept frequency 20 mV reads -17.8 % (tt) and -16.5 % (slow) at
+70 MHz and -10.6 % at 50 MHz (fast), and 40 mV reads -6.2 to -8.0 % at
+70 MHz. At the fast corner 100 and 200 mV read -7.0 % and -6.0 % at 100 MHz.
+The 20 mV readings at 100 MHz, 40 mV at 100 MHz at tt and fast, and 20 and
+40 mV at 70 MHz at fast were still falling by 0.20 to 2.4 %/us, so their
+settled errors are larger still. Frequencies between the swept points were
+not resolved, and mismatch adds to these nominal figures as in section 3.1.
+
+3.3 Averaging time
+------------------
+
+The loop averages over a time constant of about 0.3 us at 100 mV peak, and
+longer at low level. From zero input,
+20 mV peak enters a 5 % band of its final reading within 1.4 to 3.2 us at
+10 MHz and 5.1 to 8.8 us at 100 MHz (acquisition bench, extracted core,
+tt, slow and fast). After a step from 100 to 140 mV peak the reading settles
+within 0.5 % in 0.58 to 0.70 us (loop_step bench). A signal whose envelope
+moves at 0.2 to 1.4 MHz therefore reads as the mean of its local RMS rather
+than its true RMS, as section 1 describes.
 
 4. Test mode
 ============
@@ -359,26 +621,35 @@ tester sets ITH to a fraction of ITEST, for example 0.85 for a lower limit and
 5. Typical curves
 =================
 
-The conformance error against input level is shown below for ten mismatch
-seeds at each corner, normalised at 100 mV. It comes from the schematic in
-the sign-off run named at the end of section 6 (``python3 -m dorms.plots build/signoff/dorms
-doc/figures`` made the figure).
+The conformance error against input level at 10 MHz is shown below for ten
+mismatch seeds at each corner, normalised at 100 mV, and the error at 100 MHz
+for the nominal run of each corner against the same 10 MHz reading. Both come
+from the extracted core in the sign-off run named at the end of section 6
+(``make plots`` made the figures from its run folder).
 
 .. image:: figures/conformance.png
+
+.. image:: figures/conformance_100mhz.png
 
 6. Limitations
 ==============
 
 The following are known and open in this revision.
 
-- 20 and 40 mV do not hold their conformance limits at 100 MHz. The
-  squarer's input pole falls with Ib, and the squarer's own capacitance
-  dominates SQIN. On the extracted core with 40u/1u squarer devices, 40 mV
-  read -8.4 % (slow) to -12.7 % (fast) and 20 mV -21.7 % to -30.0 % at
-  100 MHz. The 60u/1u devices of this revision read lower still. 100 mV at
-  100 MHz stays within 5 % of its 10 MHz reading, and 20 mV is not acquired
-  from zero input at 100 MHz within 11.5 us.
+- 20 and 40 mV do not hold their conformance limits at 100 MHz, and at the
+  fast corner neither do 100 and 200 mV. The squarer's input pole falls with
+  Ib, and the squarer's own capacitance dominates SQIN. On the extracted core
+  with 60u/1u squarer devices, 40 mV reads -13.2 % (slow) to -19.4 % (fast)
+  and 20 mV -31.6 % to -43.2 % at 100 MHz. Section 3.2 gives the highest
+  frequency at which each level holds its limit. Exchanging the roles of the
+  main and replica squarers, which would make smaller squarer devices usable,
+  is not built.
+- The transconductor's Gm reads 1.154 mS at ff, 3.3 V, -40 C with bcs
+  passives, above its 1.1 mS window (corner crossings, nominal).
 - The 8:1 ratio of the averaging array misses its block budget with ten
   seeds. It is a gain error, which the conformance rows normalise out and the
   trip row holds within its limit.
-The figures of sections 3 and 5 come from ``signoff run signoff/dorms.toml`` as ``.ci/run`` ran it on a clean clone of commit 0a8e045.
+- The second range with a switched averaging capacitor is not built.
+
+The figures of sections 3.1 and 5 come from ``signoff run signoff/dorms.toml``
+as ``.ci/run`` ran it on a clean clone of commit f8f3a43.

@@ -220,7 +220,7 @@ gives each finding in the same form as section 2.
        10 MHz pre-settle 20 mV read -35 % (slow) and -58 % (fast), and
        100 mV read -6.3 % at tt and -10.5 % at fast against 10 MHz.
      - serious
-     - M3's cascode is removed, so its Miller capacitance leaves SQIN. The transconductor's output devices, the servo and the test source were cut to about 40, 10 and 10 fF on SQIN, and the drawn SQIN wiring is 46 fF. 100 mV at 100 MHz is then within 5 % at every corner on the extracted core. 20 and 40 mV at 100 MHz still miss (see the design notes), and their rows stay pending.
+     - M3's cascode is removed, so its Miller capacitance leaves SQIN. The transconductor's output devices, the servo and the test source were cut to about 40, 10 and 10 fF on SQIN, and the drawn SQIN wiring is 46 fF. With the 60u/1u squarer that the 10 MHz rows need, 100 mV at 100 MHz reads within 5 % at tt and slow and 7.0 % at fast on the extracted core. 20 and 40 mV at 100 MHz still miss (see the design notes), and their rows stay pending.
      - conformance_100mhz_40_200 and conformance_100mhz_20 at every corner.
        added_error_100mhz (slow) and added_error_100mhz_tt_fast.
    * - F2. Servo tail after a level step
@@ -252,7 +252,7 @@ gives each finding in the same form as section 2.
        -40 C and 3.0 V with bcs passives 1.134 mS, against 0.9 to 1.1 mS.
        The untrimmed gain stayed within 6.2 % there.
      - minor
-     - Open. The transconductor was resized for SQIN, and ``make crossings`` has not yet been run on the current cells.
+     - Open. ``make crossings`` on the current cells reads 1.154 mS at ff, 3.3 V, -40 C with bcs passives and holds the window at the other five crossings. The rppd sheet spread alone fills the window.
      - ``make crossings`` (gm bench).
    * - F6. Averaging time
      - A signal whose envelope moves at 0.2 to 1.4 MHz reads as the mean of
@@ -263,7 +263,7 @@ gives each finding in the same form as section 2.
        states the averaging time.
      - Datasheet, section on the averaging time.
    * - F7. CI time
-     - The CI run took 2489 s on 8 cores against 1800 s.
+     - The CI run took 2489 s on 8 cores against 1800 s, and 3661 s once the core was extracted.
      - serious
      - See V5.
      - The measured wall time of the CI run, recorded in the README.
@@ -291,19 +291,19 @@ gives each finding in the same form as section 2.
        to about 230 kHz at 20 mV (about 44°) and past both poles at zero
        input.
      - serious
-     - The servo's tail is a copy of Ib taken from MID. The phase margin is 72 degrees or more at 20 mV, 70 uA and 200 mV at every corner, but 10.6 degrees at zero input at slow, which stays open.
+     - The servo's tail is a copy of Ib taken from MID. At zero input a transit zero of the 80 um long input pair sat on the crossover at slow, so the pair is now 16u/40u. The phase margin is 58.5 degrees or more at zero input and 72.6 degrees or more at 20 mV, 70 uA and 200 mV at every corner.
      - servo, phase margin at zero input, 20 mV, 70 uA and 200 mV.
    * - V4. Cz in rows normalised at 10 MHz
      - 200 mV at 100 MHz at fast. A Cz tuned at slow adds a 5.4-point spread
        between corners to every level of the 100 MHz rows.
      - minor
-     - Cz is cut to two halves of 38 fF, which move the 100 MHz gain at the fast corner by about 0.4 points. The added error at 100 MHz and 100 mV is 1.5 % (slow), 3.1 % (tt) and 4.9 % (fast) on the extracted core.
+     - Cz is cut to two halves of 38 fF, which move the 100 MHz gain at the fast corner by about 0.4 points. With the 60u/1u squarer the added error at 100 MHz and 100 mV is 2.9 % (slow), 4.8 % (tt) and 7.0 % (fast) on the extracted core, and the fast corner stays open.
      - added_error_100mhz and added_error_100mhz_tt_fast.
    * - V5. CI time of the ten-seed rows
      - Ten-seed conformance (30 runs of 261 s) and trip (30 runs of 165 s)
        alone used up to 12,800 of the 14,400 CPU seconds that 30 minutes on
        8 cores allow, before the extracted core and pre-settling.
      - serious
-     - Conformance runs as one staircase transient with 2 ns steps, trip uses five settled points with the bench clock stopped between them, whole_test runs TCLK at 20 MHz, and each bench's CPU time is noted beside it in the sign-off configuration.
+     - Conformance runs as one rising staircase with 2 ns steps, trip uses five settled points with the bench clock stopped between them, whole_test runs TCLK at 20 MHz at reltol 1e-3, the five longest benches solve with KLU, the drawn blocks' configurations run beside the macro's, and each bench's CPU time is noted beside it in the sign-off configuration.
      - The CPU budget of each bench and the measured CI wall time, in the
        README.

@@ -65,10 +65,16 @@ def law_plot(run, bench, names, levels, limits, title):
     return figure, axes
 
 
+def source(run):
+    """The drawn blocks extracted for the run, or the schematic when none was."""
+    drawn = sorted(folder.name for folder in (run / "cells").glob("*") if folder.is_dir())
+    return "extracted core" if drawn else "schematic"
+
+
 def conformance_plot(run, output):
     figure, axes = law_plot(run, "conformance", "law_error_{level}_pct", CONFORMANCE_LEVELS_MV,
                             [(40, 200, 5), (20, 20, 10)],
-                            "Law conformance at 10 MHz, schematic, ten seeds a corner")
+                            f"Law conformance at 10 MHz, {source(run)}, ten seeds a corner")
     axes.plot([20], [10], "kv")
     axes.plot([20], [-10], "k^")
     axes.set_xlabel("input, mV peak at 10 MHz")
@@ -79,7 +85,7 @@ def conformance_plot(run, output):
 def hf_plot(run, output):
     figure, axes = law_plot(run, "hf", "law_error_100mhz_{level}_pct", HF_LEVELS_MV,
                             [(40, 200, 5), (20, 20, 10)],
-                            "Law conformance at 100 MHz against 100 mV at 10 MHz, schematic")
+                            f"Law conformance at 100 MHz against 100 mV at 10 MHz, {source(run)}")
     axes.plot([20], [10], "kv")
     axes.plot([20], [-10], "k^")
     axes.set_xlabel("input, mV peak at 100 MHz")

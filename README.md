@@ -42,25 +42,61 @@ d_cosim in the whole-macro test-mode bench.
 
 ## Results
 
-The squarer (dorms_sq), the averaging array (dorms_avg) and the output mirror with its loads (dorms_out) are drawn by the scripts in `layout/` and pass drc and lvs in their own configurations. `signoff/dorms.toml` simulates them from their extracted layouts, and every other block from its schematic with estimated wire loads.
+The squarer (dorms_sq), the averaging array (dorms_avg) and the output mirror
+with its loads (dorms_out) are drawn by the scripts in `layout/`, and each
+passes drc, lvs and pex in its own configuration. `signoff/dorms.toml`
+simulates these three from their extracted layouts and every other block from
+its schematic with estimated wire loads, which the table below calls the
+extracted core.
 
-The figures below were measured with `signoff sim` while the design was closed, one bench at a time, on the extracted core unless said. They are not the output of a whole sign-off run. Where a figure was taken with the 40u/1u squarer devices that preceded the 60u/1u devices of this revision, the table says so.
+The figures below come from the whole `.ci/run` on a clean clone of commit
+f8f3a43. Its whole-macro sign-off ended SIGNOFF OPEN, with every failure
+standing in `signoff/pending`. The worst figure is over tt, slow and fast,
+with ten mismatch seeds a corner where the row asks for them. The datasheet
+(DORMS true RMS-to-DC detector, section 3.1) gives every row.
 
-| Row | Limit | Measured | Where |
-|---|---|---|---|
-| conformance from 40 to 200 mV at 10 MHz, ten seeds | at most 5 % | 1.95 % | fast, 60u/1u devices (40u/1u gave 5.28 %) |
-| conformance at 20 mV at 10 MHz, ten seeds | at most 10 % | 1.77 % | fast, 60u/1u devices (40u/1u gave 9.31 %) |
-| conformance without mismatch, 20 / 40 to 200 mV | | 1.1 / 0.6 %, 3.4 / 1.6 %, 0.7 / 1.2 % | tt, slow, fast, 60u/1u devices |
-| added error at 100 MHz, 100 mV | at most 5 % | 1.5 %, 3.1 %, 4.9 % | slow, tt, fast, 40u/1u devices |
-| conformance at 100 MHz, 40 mV / 20 mV | 5 % / 10 % | 12.7 % / 30.0 % | fast, 40u/1u devices (missed, pending) |
-| trip at 100 uA, ten seeds | at most 15 % | 9.5 % | slow, 40u/1u devices |
-| ripple at 200 mV | at most 4 % | 0.83 % | fast, 40u/1u devices |
-| settling from zero to 100 mV | at most 10 us | 1.60 us | fast, 40u/1u devices |
-| settling after a 100 to 140 mV step, within 0.5 % | at most 5 us | 0.58 us | fast, 40u/1u devices |
-| servo phase margin at 20 mV, 70 uA, 200 mV | at least 45 degrees | 72.8 degrees or more | every corner, schematic |
-| servo phase margin at zero input | at least 45 degrees | 10.6 degrees | slow (missed, pending) |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| conformance from 40 to 200 mV at 10 MHz, ten seeds | at most 5 % | 2.73 % | slow, seed 4 | extracted core |
+| conformance at 20 mV at 10 MHz, ten seeds | at most 10 % | 5.46 % | slow, seed 4 | extracted core |
+| added error at 100 MHz, 100 mV | at most 5 % | 2.86 % (slow), 4.78 % (tt), 6.99 % (fast, missed) | | extracted core |
+| conformance at 100 MHz, 40 to 200 mV | at most 5 % | 13.2 to 19.4 % (missed) | slow to fast | extracted core |
+| conformance at 100 MHz, 20 mV | at most 10 % | 31.6 to 43.2 % (missed) | slow to fast | extracted core |
+| trip at 100 uA, ten seeds | at most 15 % | 9.5 % | slow, seed 4 | extracted core |
+| ripple at 200 mV | at most 4 % | 0.62 % | fast | extracted core |
+| settling from zero to 100 mV | at most 10 us | 0.67 us | slow | extracted core |
+| settling after a 100 to 140 mV step, within 0.5 % | at most 5 us | 0.70 us | slow | extracted core |
+| acquisition of 20 mV from zero input, 10 / 100 MHz | at most 10 us | 3.18 / 8.84 us | fast | extracted core |
+| supply current at 3.3 V, 200 mV | at most 4.5 mA | 2.58 mA | tt | extracted core |
+| start-up with 100 mV applied | at most 10 us | 3.25 us | slow | extracted core |
+| zero-input VOUT | 0.1 to 5 mV | 0.36 to 1.26 mV | slow to fast | extracted core |
+| waveform error, trapezoid against sine | at most 3 % | 0.096 % | tt | extracted core |
+| wrong pass bits in test mode with the sequencer | 0 | 0 | every corner | extracted core |
+| servo phase margin at zero, 20 mV, 70 uA, 200 mV | at least 45 degrees | 58.5 degrees | slow, zero input | schematic servo, extracted squarer |
+| Gm of the transconductor | 0.9 to 1.1 mS | 0.983 to 1.054 mS | slow to fast | schematic |
+| drift of a reading window at 10 MHz | at most 0.2 %/us | 0.106 %/us | fast, seed 7 | extracted core |
+| drift of a reading window at 100 MHz | at most 0.2 %/us | 2.38 %/us (missed) | fast, 20 mV | extracted core |
 
-The whole of `.ci/run` was started on a clean clone of the commit that first held this design, and it was still running after 42 minutes on 8 cores, against the 30-minute target, with hf, acquisition and whole_test at tt and fast not yet finished. Its final wall time is therefore not recorded here. From that run, with the 60u/1u squarer: conformance with ten seeds at every corner reads at most 2.42 % from 40 to 200 mV and 4.89 % at 20 mV (slow sample 4), trip at most 8.5 % (30 runs), ripple at most 1.01 %, settling at most 1.38 us, the 0.5 % step settling at most 0.69 us, supply current 2.58 mA at tt, start-up at most 6.84 us (slow), and zero-input VOUT 0.41 to 1.02 mV. Each bench's CPU time at tt is noted beside it in `signoff/dorms.toml`. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
+The drawn blocks' own configurations, each simulating its block alone from
+its extracted layout, gave the figures below in the same run.
+
+| Block | Row | Limit | Measured | Status |
+|---|---|---|---|---|
+| dorms_sq | replica pedestal over the main one at zero input | at least 0 % | 0.72 % (fast) | SIGNOFF PASS |
+| dorms_avg | sigma of the IB8a and IB8b 8:1 ratio errors, ten seeds | at most 0.1 % | 1.00 and 1.06 % (tt) | missed, pending |
+| dorms_out | sigma of the mirror ratio error, ten seeds | at most 0.25 % | 0.168 % (tt) | SIGNOFF PASS |
+| dorms_out | sigma of the Rload to Rrep ratio error, ten seeds | at most 0.15 % | 0.102 % (tt) | SIGNOFF PASS |
+
+The loop averages over about 0.3 us at 100 mV peak and longer at low level,
+so a signal whose envelope moves at 0.2 to 1.4 MHz reads as the mean of its
+local RMS. The datasheet gives for each level the highest frequency at which
+it holds its limit (`make bandwidth`, extracted core, nominal): 20 mV holds to
+50 MHz at tt and slow and 30 MHz at fast, 40 mV to 50 MHz, and 100 and 200 mV
+to 100 MHz at tt and slow and 70 MHz at fast.
+
+The whole `.ci/run` took 1639 s on 8 cores, within the 30-minute target.
+Rows not met and parts not built stand in `signoff/pending`, which CI
+prints. Each bench's CPU time is noted beside it in `signoff/dorms.toml`.
 
 ## Set-up and use
 
