@@ -35,7 +35,8 @@ XMFS2 BOOT  IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; bias unit, 5 uA
 * Keep the pair's channel length near 40u. At zero input each side carries about 7 nA in weak
 * inversion, where the channel's transit time grows as L squared and puts a right-half-plane
 * zero into the pair's transconductance (110 kHz at slow with L = 80u, on top of the crossover).
-* A shorter channel at the same area lowers VGS and the floor of VC, which XMO needs at fast.
+* A shorter channel at the same area lowers VGS, which raises the floor of VC that XMO needs at
+* fast, so the length is not cut further.
 XMA   DN    SENSE TS   VSS  sg13_hv_nmos w=16u  l=40u        ; 640 um2 for offset, transit zero near 340 kHz at zero input
 XMB   VC    SENSER TS  VSS  sg13_hv_nmos w=16u  l=40u        ; as XMA
 XMLA  DN    DN    VDDA VDDA sg13_hv_pmos w=8u   l=10u        ; small area keeps the mirror pole above the crossover at low Ib

@@ -575,7 +575,7 @@ not resolved, and mismatch adds to these nominal figures as in section 3.1.
 ------------------
 
 The loop averages over a time constant of about 0.3 us at 100 mV peak, and
-longer at low level. From zero input,
+longer at low level (benches of the first cut's schematic). From zero input,
 20 mV peak enters a 5 % band of its final reading within 1.4 to 3.2 us at
 10 MHz and 5.1 to 8.8 us at 100 MHz (acquisition bench, extracted core,
 tt, slow and fast). After a step from 100 to 140 mV peak the reading settles
@@ -651,5 +651,5 @@ The following are known and open in this revision.
   trip row holds within its limit.
 - The second range with a switched averaging capacitor is not built.
 
-The figures of sections 3.1 and 5 come from ``signoff run signoff/dorms.toml``
+The figures of sections 3.1, 3.3 and 5 come from ``signoff run signoff/dorms.toml``
 as ``.ci/run`` ran it on a clean clone of commit f8f3a43.

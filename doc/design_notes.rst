@@ -363,3 +363,13 @@ that the conformance rows normalise out. Drawing the larger devices needed
 the layout script to place its gate tracks and well rows from the finger
 height, since fixed tracks had shorted IBO to VDDA, and to refuse sizes off
 the grid.
+
+1.21 Acquisition figures lost with one half
+-------------------------------------------
+
+The acquisition post step raised an error when 20 mV at 100 MHz had not
+entered its band by the end of the record, so the 10 MHz time was never
+printed and its row could not be judged. The post step now prints every
+figure it can, and leaves out only the time of a half that was not acquired,
+whose row then fails as not measured.
+

@@ -87,8 +87,8 @@ its extracted layout, gave the figures below in the same run.
 | dorms_out | sigma of the mirror ratio error, ten seeds | at most 0.25 % | 0.168 % (tt) | SIGNOFF PASS |
 | dorms_out | sigma of the Rload to Rrep ratio error, ten seeds | at most 0.15 % | 0.102 % (tt) | SIGNOFF PASS |
 
-The loop averages over about 0.3 us at 100 mV peak and longer at low level,
-so a signal whose envelope moves at 0.2 to 1.4 MHz reads as the mean of its
+The loop averages over about 0.3 us at 100 mV peak and longer at low level
+(benches of the first cut's schematic), so a signal whose envelope moves at 0.2 to 1.4 MHz reads as the mean of its
 local RMS. The datasheet gives for each level the highest frequency at which
 it holds its limit (`make bandwidth`, extracted core, nominal): 20 mV holds to
 50 MHz at tt and slow and 30 MHz at fast, 40 mV to 50 MHz, and 100 and 200 mV
