@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/cosim.mk
 
-.PHONY: all deps test typical signoff pending plots crossings bandwidth layout clean
+.PHONY: all deps test logic typical signoff pending plots crossings bandwidth layout flow clean
 
 all: cosim
 
@@ -21,6 +21,11 @@ deps:
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
+
+# sequencer testbench and reset test in Icarus, work files in build/logic
+logic:
+	bash rtl/tb/run.sh bench
+	bash rtl/tb/run.sh reset
 
 # --------------------------------------------------------------------------
 # Layout of the drawn core
@@ -36,6 +41,13 @@ layout:
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
 	    -rd gds=build/layout/$$cell.gds -rd png=doc/figures/layout_$$cell.png || exit $$?; \
 	done
+
+# --------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# --------------------------------------------------------------------------
+
+flow:
+	SIGNOFF_DIR=build/flow bash flow/dorms_seq/run.sh
 
 # --------------------------------------------------------------------------
 # Simulation and sign-off
