@@ -29,7 +29,9 @@ RREF  VDDA  IBIAS 1g
 * KLU solves this deck in about three quarters of the time of the default
 * solver. It is chosen only in the long benches, because it stopped on
 * "timestep too small" in zero_input at ss, 3.6 V and -40 C.
-.options klu
+* Ten slow seeds at reltol 1e-3 gave the same trip as at 1e-4 on every seed,
+* in about 55 % of the run time.
+.options klu reltol=1e-3
 
 .control
 save v(cmp) v(vddd)
