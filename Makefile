@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/cosim.mk
 
-.PHONY: all deps test logic typical signoff pending plots crossings bandwidth layout flow clean
+.PHONY: all deps test logic typical signoff pending plots crossings bandwidth layout flow model clean
 
 all: cosim
 
@@ -82,6 +82,13 @@ signoff: all layout
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# model parameters and agreement at one corner, CORNER=slow for another,
+# into build/model/spec/model/CORNER/ (parameters.json beside the block runs)
+CORNER ?= tt
+
+model: deps all layout
+	$(SIGNOFF) sim signoff/dorms.toml model --corner $(CORNER) -j 1 --out build/model
 
 # --------------------------------------------------------------------------
 # Studies outside the sign-off

@@ -373,3 +373,61 @@ printed and its row could not be judged. The post step now prints every
 figure it can, and leaves out only the time of a half that was not acquired,
 whose row then fails as not measured.
 
+
+1.22 Model fitted to block runs
+-------------------------------
+
+The model (dorms/model.py) takes its parameters at each corner from three
+block decks that the model bench runs through the sign-off's header and
+netlists: the squarer's DC law on a grid of Ib from 3.5 to 200 uA, the front
+end (transconductor, servo and squarer) in AC with its DC transfer, and the
+averaging array with the floor and the output stage in DC and with 2 % steps.
+The squarer is the stacked pair of the EKV law, u(I1) + u(I2) = 2 u(Ib), with
+a specific current fitted at each Ib, so the moderate-inversion gain, the
+replica's gate shift and the 4 Ib clipping come out of one equation. The same
+bench runs the conformance staircase and 100 mV at 100 MHz on the transistors.
+At 10 MHz and 200 mV the model and the transistors agree within 0.73 % (tt),
+0.51 % (slow) and 0.79 % (fast) of reading, and at 20 mV within 1.8, 1.7 and
+1.4 %, where the model reads low (first runs of the bench, extracted core).
+
+At 100 MHz the model reads 100 mV 5.5 to 7.4 % high against its 10 MHz
+reading, while the transistors read 2.8 to 7.0 % low. The model scales the
+current by V(SQIN) from the small-signal AC run, which peaks by 4 to 7 % near
+100 MHz at 28 to 141 uA, because the source of M1 looks inductive through the
+bias node V1. The large-signal behaviour of SQIN, where one squarer device
+nearly turns off every half cycle and the node's conductance collapses, is
+not in a quasi-static model. The model's 100 MHz figures and records are
+therefore not used for design decisions, and the bench prints the mismatch as
+agreement_100mhz_pct.
+
+Two traps were met on the way. A second transconductor that shared the IBIAS
+pin with the first took half of its reference, so its short-circuit Gm read
+0.887 mS instead of 1.02 mS; it now has its own 10 uA reference. In the
+decks' control loops, a file named sq_law_$ib.txt is read by ngspice as the
+variable ib.txt, so the files carry no extension, and a vector made before a
+reset is gone afterwards, so a value kept across two operating points is held
+in a string variable.
+
+1.23 Sequencer testbench
+------------------------
+
+The self-checking testbench found no fault in the sequencer. Because of the
+comparator's one-cycle latency and the two-flop synchroniser of CMP, the
+eight counted decisions are those made 126 to 133 TCLK cycles after SEL
+changes, 12.6 us at a 10 MHz clock. With TEST_EN low from power-up and no
+clock edge the outputs are unknown in simulation, while in silicon the
+asynchronous reset holds them at zero. The reset test therefore runs the
+clock. Icarus rejects task ports that are unpacked arrays and variable
+indices into packed two-dimensional arrays, so the testbenches use flat
+vectors.
+
+1.24 Stock flow of the sequencer
+--------------------------------
+
+The flow closed at 20 MHz on its first configuration, with 92 cells of which
+24 are flip-flops, no routing or antenna violation, and worst slacks of
+0.306 ns (hold, slow) and 0.100 ns (hold, fast), the latter equal to the hold
+margin that the flow repairs to. With an empty HOME the flow's KLayout step
+created its settings folder at the file-system root, so the script points
+HOME and XDG_RUNTIME_DIR into its work folder. It also empties its own work
+folder first, because the flow reuses results it finds there.

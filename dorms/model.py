@@ -69,7 +69,6 @@ class Parameters:
     offset_amps:     Table    # mean current left at SQIN by the servo
     specific:        Table    # squarer specific current Is against Ib
     replica_shift:   Table    # replica gate shift in units of n Ut against Ib
-    pedestal_gain:   Table    # main pedestal over 2 Ib
     subtract_ratio:  Table    # S16 sink over the replica current
     feedback_ratio:  Table    # IB8b over the diode current
     output_ratio:    Table    # IB8a over the diode current
@@ -138,17 +137,17 @@ def stacked_pair(current, ib, specific):
     return i2 + current, i2
 
 
-def squarer_output(current, ib, specific, pedestal_gain=1.0):
+def squarer_output(current, ib, specific):
     """Main squarer output I1 + I2, which is 2 Ib + current^2 / 8 Ib in strong inversion."""
     i1, i2 = stacked_pair(current, ib, specific)
-    return pedestal_gain * (i1 + i2)
+    return i1 + i2
 
 
-def replica_output(ib, specific, shift, pedestal_gain=1.0):
+def replica_output(ib, specific, shift):
     """Replica pedestal, each of its gates driven shift (in n Ut) beyond the main pair."""
     ib = np.asarray(ib, dtype=float)
     drive = inversion_inverse(ib / specific) + shift
-    return pedestal_gain * 2 * specific * inversion(drive)
+    return 2 * specific * inversion(drive)
 
 
 # --------------------------------------------------------------------------
@@ -182,9 +181,8 @@ def residue(current, ib, parameters):
     """Current left for the averaging diode: main output less the subtracted replica."""
     p = parameters
     specific = p.specific(ib)
-    gain = p.pedestal_gain(ib)
-    main = squarer_output(current, ib, specific, gain)
-    replica = replica_output(ib, specific, p.replica_shift(ib), gain)
+    main = squarer_output(current, ib, specific)
+    replica = replica_output(ib, specific, p.replica_shift(ib))
     return main - p.subtract_ratio(ib) * replica
 
 

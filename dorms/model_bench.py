@@ -24,7 +24,6 @@ GRID_NAMES       = {float(name): name for name in IB_NAMES + STEP_NAMES + TRANSF
 LAW_FIT_SPAN     = 3.0
 STEP_SIZE        = 0.02
 STEP_TIME        = 1e-6
-SHARE_STEP       = 0.01
 LEVELS_V         = (0.02, 0.04, 0.07, 0.1, 0.14, 0.2)
 CREST_FACTOR     = 3
 CREST_CYCLES_ON  = 2
@@ -100,14 +99,14 @@ def grid_name(value):
 # Squarer law
 # --------------------------------------------------------------------------
 
-def fit_specific(current, signal, ib, gain):
+def fit_specific(current, signal, ib):
     """Specific current whose stacked-pair law best matches the measured signal part."""
     inside = np.abs(current) <= LAW_FIT_SPAN * ib
     x, y = current[inside], signal[inside]
 
     def cost(log_specific):
         specific = math.exp(log_specific)
-        law = model.squarer_output(x, ib, specific, gain) - gain * 2 * ib
+        law = model.squarer_output(x, ib, specific) - 2 * ib
         return float(np.sum((law - y) ** 2))
 
     low, high = math.log(ib / 1e4), math.log(ib * 1e3)
@@ -122,22 +121,27 @@ def fit_specific(current, signal, ib, gain):
 
 
 def squarer_tables(folder):
-    specific, shift, gain = [], [], []
+    """Specific current and replica shift against the Ib that the squarer carried.
+
+    The bench's 8:1 sink is a mirror of its own, whose ratio drifts with
+    level, so the Ib of each run is taken from the main pedestal, 2 Ib.
+    """
+    carried, specific, shift = [], [], []
     for ib in IB_GRID:
         data = read_columns(folder / f"sq_law_{grid_name(ib)}", 4)
         current, main, replica = data[:, 0], data[:, 1], data[:, 3]
         pedestal = float(np.interp(0.0, current, main))
         replica_zero = float(np.interp(0.0, current, replica))
-        pedestal_gain = pedestal / (2 * ib)
-        fitted = fit_specific(current, main - pedestal, ib, pedestal_gain)
-        excess = replica_zero / pedestal
-        shifted = (model.inversion_inverse(ib / fitted * excess)
-                   - model.inversion_inverse(ib / fitted))
+        true_ib = pedestal / 2
+        fitted = fit_specific(current, main - pedestal, true_ib)
+        shifted = (model.inversion_inverse(replica_zero / 2 / fitted)
+                   - model.inversion_inverse(true_ib / fitted))
+        carried.append(true_ib)
         specific.append(fitted)
         shift.append(float(shifted))
-        gain.append(pedestal_gain)
-    return (model.Table(IB_GRID, tuple(specific)), model.Table(IB_GRID, tuple(shift)),
-            model.Table(IB_GRID, tuple(gain)))
+    carried = tuple(carried)
+    return (model.Table(carried, tuple(specific)), model.Table(carried, tuple(shift)),
+            dict(zip(IB_GRID, carried)))
 
 
 # --------------------------------------------------------------------------
@@ -159,7 +163,9 @@ def single_pole(ratio, low, high):
     return math.sqrt((high ** 2 * ratio ** 2 - low ** 2) / (1 - ratio ** 2))
 
 
-def front_end_figures(folder, text):
+def front_end_figures(folder, text, carried=None):
+    """Front-end tables against the Ib carried, which the squarer runs give for the same sink."""
+    carried = carried or {ib: ib for ib in IB_GRID}
     frequencies = None
     rows, offsets = [], []
     for ib in IB_GRID:
@@ -185,10 +191,11 @@ def front_end_figures(folder, text):
         volts.append(vd)
         factors.append(slope / small)
     surface = np.array(rows).T
+    axis = tuple(carried[ib] for ib in IB_GRID)
     return {"gm": short10, "gm_pole": single_pole(short100 / short10, 10e6, 100e6),
             "compression": (tuple(volts), tuple(factors)),
-            "offset": model.Table(IB_GRID, tuple(offsets)),
-            "delivered": model.Surface(tuple(frequencies), IB_GRID,
+            "offset": model.Table(axis, tuple(offsets)),
+            "delivered": model.Surface(tuple(frequencies), axis,
                                        tuple(tuple(row) for row in surface))}
 
 
@@ -230,11 +237,11 @@ def filter_tau(time, source, target, start):
 def averaging_tables(folder, text):
     feedback, output, subtract, transimpedance, floor = [], [], [], [], []
     for ib in IB_GRID:
-        into, floor_in, v1, ibo, vout, _ = echoed(text, f"dc_{grid_name(ib)}")
-        into_up, _, v1_up, ibo_up, _, _ = echoed(text, f"dcup_{grid_name(ib)}")
-        share = SHARE_STEP * ib / 8
-        ratio_out = (ibo - ibo_up) / share
-        ratio_back = (v1 - v1_up) / share
+        # replica idle: the diode carries the input and the floor, so the ratios are large-signal
+        into, floor_in, v1, ibo, _, _ = echoed(text, f"idle_{grid_name(ib)}")
+        ratio_out = -ibo / (into + floor_in)
+        ratio_back = -v1 / (into + floor_in)
+        into, floor_in, _, ibo, vout, _ = echoed(text, f"dc_{grid_name(ib)}")
         diode = -ibo / ratio_out
         sink = into + floor_in - diode
         feedback.append(ratio_back)
@@ -263,15 +270,16 @@ def averaging_tables(folder, text):
 
 def fit(folder, root):
     run_deck(root / "benches/model/sq_law.sp", folder, root)
-    specific, shift, gain = squarer_tables(folder)
-    front = front_end_figures(folder, run_deck(root / "benches/model/frontend.sp", folder, root))
+    specific, shift, carried = squarer_tables(folder)
+    front = front_end_figures(folder, run_deck(root / "benches/model/frontend.sp", folder, root),
+                              carried)
     array = averaging_tables(folder, run_deck(root / "benches/model/avg.sp", folder, root))
     return model.Parameters(
         corner=os.environ.get("SIGNOFF_CORNER", "unknown"),
         gm_siemens=front["gm"], gm_pole_hz=front["gm_pole"],
         delivered=front["delivered"], compression=front["compression"],
         offset_amps=front["offset"], specific=specific, replica_shift=shift,
-        pedestal_gain=gain, subtract_ratio=array["subtract"],
+        subtract_ratio=array["subtract"],
         feedback_ratio=array["feedback"], output_ratio=array["output"],
         transimpedance=array["transimpedance"], floor_amps=array["floor"],
         averaging_tau=array["tau"], output_tau_s=array["output_tau"])

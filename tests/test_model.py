@@ -23,7 +23,7 @@ def ideal(specific=1e-12, shift=0.0, floor=0.0, output_ratio=8.0, tau=0.2e-6):
         corner="ideal", gm_siemens=1e-3, gm_pole_hz=1e15,
         delivered=model.Surface((1e6, 1e9), GRID, ((1e-3,) * 4, (1e-3,) * 4)),
         compression=((0.0, 1.0), (1.0, 1.0)), offset_amps=flat(0.0),
-        specific=flat(specific), replica_shift=flat(shift), pedestal_gain=flat(1.0),
+        specific=flat(specific), replica_shift=flat(shift),
         subtract_ratio=flat(1.0), feedback_ratio=flat(8.0), output_ratio=flat(output_ratio),
         transimpedance=flat(7000.0), floor_amps=flat(floor),
         averaging_tau=flat(tau), output_tau_s=0.1e-6)
@@ -215,7 +215,7 @@ def test_fit_specific_recovers_the_inversion():
     ib, specific = 20e-6, 8e-6
     current = np.linspace(-60e-6, 60e-6, 121)
     signal = model.squarer_output(current, ib, specific) - 2 * ib
-    fitted = model_bench.fit_specific(current, signal, ib, 1.0)
+    fitted = model_bench.fit_specific(current, signal, ib)
     assert fitted == pytest.approx(specific, rel=0.01)
 
 

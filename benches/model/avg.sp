@@ -9,12 +9,14 @@ IREF  VDDA  IBIAS 10u
 RREF  VDDA  IBIAS 100meg
 
 * squarer side, main output 2 Ib plus the diode's share, replica 2 Ib
-* The diode's share steps up by 2% at 1 us for the time constants.
-.param ib=70u share=1 step=0
-IISA  VDDA  NISA  dc {2*ib+share*ib/8} pulse({2*ib+share*ib/8} {2*ib+share*ib/8*(1+step)} 1u 2n 2n 1 2)
+* With rep = 0 the replica is idle, so S16 takes nothing and the diode
+* carries the whole input. The diode's share steps up by 2% at 1 us for the
+* time constants.
+.param ib=70u rep=1 step=0
+IISA  VDDA  NISA  dc {2*ib*rep+ib/8} pulse({2*ib*rep+ib/8} {2*ib*rep+ib/8*(1+step)} 1u 2n 2n 1 2)
 RISA  VDDA  NISA  1g
 VPI   NISA  ISA   0
-IREP  VDDA  REP   {2*ib}
+IREP  VDDA  REP   {2*ib*rep}
 RREP  VDDA  REP   1g
 
 * floor and kick into ISA, probed
@@ -36,21 +38,21 @@ CL    VOUT  0     2p
 XDUT  ISA   REP   V1    IBO   0     dorms_avg
 
 .control
-* DC at each Ib, then again with the diode's share 1% up
+* DC at each Ib with the replica idle, then working
 foreach ib 3.5e-6 7e-6 14e-6 28e-6 56e-6 100e-6 141e-6 200e-6
   alterparam ib = $ib
-  alterparam share = 1
+  alterparam rep = 0
+  reset
+  op
+  echo "idle_$ib = $&i(vpi) $&i(vpf) $&i(vpb) $&i(vpo) $&v(vout) $&v(isa)"
+  alterparam rep = 1
   reset
   op
   echo "dc_$ib = $&i(vpi) $&i(vpf) $&i(vpb) $&i(vpo) $&v(vout) $&v(isa)"
-  alterparam share = 1.01
-  reset
-  op
-  echo "dcup_$ib = $&i(vpi) $&i(vpf) $&i(vpb) $&i(vpo) $&v(vout) $&v(isa)"
 end
 
 * 2% steps of the diode's share for the time constants
-alterparam share = 1
+alterparam rep = 1
 alterparam step = 0.02
 foreach ib 7e-6 14e-6 28e-6 70e-6 141e-6
   alterparam ib = $ib
