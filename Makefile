@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/cosim.mk
 
-.PHONY: all deps test logic typical signoff pending plots crossings bandwidth layout flow model clean
+.PHONY: all deps test logic typical signoff pending plots datasheet crossings bandwidth layout flow model clean
 
 all: cosim
 
@@ -98,6 +98,13 @@ model: deps all layout
 plots: deps
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m dorms.plots build/signoff/dorms doc/figures
+
+# electrical characteristics table of the datasheet from the same run;
+# SIGNOFF_RUN=FOLDER reads another run's folder
+SIGNOFF_RUN ?= build/signoff/dorms
+
+datasheet:
+	$(PYTHON) -m dorms.characteristics $(SIGNOFF_RUN) doc/characteristics.rst
 
 # block benches and the macro at the six corner crossings, one run each;
 # CROSSINGS="ss_hot ff_cold" runs some of them

@@ -116,411 +116,23 @@ analog top level.
 3.1 Electrical characteristics
 ------------------------------
 
-The table below is ``spec/table.md`` of ``signoff run signoff/dorms.toml`` as
-``.ci/run`` ran it on a clean clone (the run is named at the end of section
-6), with the worst figure over tt, slow and fast, where it was found, and the
-range over every run of the row, ten mismatch seeds a corner where the row
-asks for them. The source column says which netlist was simulated. Where it
-says extracted core, the squarer, the averaging array and the output mirror
-with its loads come from their extracted layouts and every other block from
-its schematic with estimated wire loads.
+The table below gives every row of the sign-off run named at the end of
+section 6 (``signoff run signoff/dorms.toml``), with the typical value from
+the nominal run of each corner and the minimum and maximum over that run and
+the corner's mismatch seeds.
 
-.. list-table::
-   :header-rows: 1
+.. include:: characteristics.rst
 
-   * - Row
-     - Limit
-     - Worst
-     - Unit
-     - Where
-     - Range
-     - Source
-     - Status
-   * - conformance error at 10 MHz, 40 to 200 mV peak, after gain normalisation at 100 mV peak, extracted core
-     - at most 5
-     - 2.73
-     - % of reading
-     - slow sample 4
-     - 0.539 to 2.73
-     - extracted core
-     - met
-   * - conformance error at 10 MHz, 20 mV peak, after gain normalisation at 100 mV peak, extracted core
-     - at most 10
-     - 5.46
-     - % of reading
-     - slow sample 4
-     - 0.123 to 5.46
-     - extracted core
-     - met
-   * - added error at 100 MHz relative to 10 MHz, 100 mV peak, extracted core
-     - at most 5
-     - 2.86
-     - %
-     - slow
-     - 2.86 to 2.86
-     - extracted core
-     - met
-   * - output ripple at 10 MHz, 200 mV peak
-     - at most 4
-     - 0.624
-     - % p-p of DC output
-     - fast
-     - 0.459 to 0.624
-     - extracted core
-     - met
-   * - settling from zero input to 100 mV peak at 10 MHz, into a 5% band
-     - at most 10
-     - 0.665
-     - us
-     - slow
-     - 0.639 to 0.665
-     - extracted core
-     - met
-   * - untrimmed test-mode trip current at the 100 uA level, against the threshold current
-     - at most 15
-     - 9.5
-     - % of threshold
-     - slow sample 4
-     - 0.5 to 9.5
-     - extracted core
-     - met
-   * - total supply current, VDDA at 3.3 V plus VDDD, 200 mV peak at 10 MHz
-     - at most 4.5
-     - 2.58
-     - mA
-     - tt
-     - 2.58 to 2.58
-     - extracted core
-     - met
-   * - model against transistors, conformance error at 10 MHz and 200 mV peak, same corner
-     - at most 1.5
-     - 
-     - % of reading
-     - 
-     - 
-     - 
-     - not measured
-   * - model error at crest factor 3
-     - at most 5
-     - 
-     - %
-     - 
-     - 
-     - 
-     - not measured (stretch)
-   * - untrimmed conversion gain at 100 mV peak, 10 MHz, against 7.07 V per V rms
-     - at most 12
-     - 3.2
-     - % of nominal
-     - fast
-     - 0.334 to 3.2
-     - extracted core
-     - met (stretch)
-   * - whole macro in normal mode: reading of a 10 MHz trapezoid against a 100 mV peak sine, scaled by their RMS
-     - at most 3
-     - 0.0963
-     - %
-     - tt
-     - 0.0963 to 0.0963
-     - extracted core
-     - met
-   * - whole macro in test mode with the sequencer: wrong pass bits at threshold fractions 0.8 and 1.25
-     - at most 0
-     - 0
-     - bits
-     - tt
-     - 0 to 0
-     - extracted core
-     - met
-   * - RMS loop response to a 100 to 140 mV peak input step at 10 MHz
-     - at most 10
-     - 7.94e-05
-     - %
-     - fast
-     - 5.65e-05 to 7.94e-05
-     - extracted core
-     - met
-   * - phase margin of the offset servo loop around SQIN, at 100 mV peak
-     - at least 45
-     - 75
-     - degrees
-     - tt
-     - 75 to 75
-     - schematic servo and transconductor, extracted squarer
-     - met
-   * - power-up with 100 mV peak at 10 MHz applied: time from VDDA reaching 90% to VOUT inside a 5% band
-     - at most 10
-     - 3.25
-     - us
-     - slow
-     - 0 to 3.25
-     - extracted core
-     - met
-   * - VOUT with zero input, 2 ms after a 10 us VDDA ramp: the loop is alive and has not run away
-     - at least 0.1, at most 5
-     - 0.359
-     - mV
-     - slow
-     - 0.359 to 1.26
-     - extracted core
-     - met
-   * - self-checking sequencer testbench around the detector model
-     - at most 0
-     - 
-     - 
-     - 
-     - 
-     - 
-     - not measured
-   * - Icarus reset test, outputs with an unknown value
-     - at most 0
-     - 
-     - 
-     - 
-     - 
-     - 
-     - not measured
-   * - stock OpenROAD flow, routing and DRC violations
-     - at most 0
-     - 
-     - 
-     - 
-     - 
-     - 
-     - not measured
-   * - worst setup or hold slack at the slow Liberty corner, 5% derate
-     - at least 0
-     - 
-     - ns
-     - 
-     - 
-     - 
-     - not measured
-   * - worst setup or hold slack at the fast Liberty corner, 5% derate
-     - at least 0
-     - 
-     - ns
-     - 
-     - 
-     - 
-     - not measured
-   * - drift of VOUT across each conformance reading window, worst level
-     - at most 0.2
-     - 0.106
-     - %/us
-     - fast sample 7
-     - 0.0177 to 0.106
-     - extracted core
-     - met
-   * - drift of VOUT across each 10 and 100 MHz reading window, worst level
-     - at most 0.2
-     - 2.38
-     - %/us
-     - fast
-     - 0.505 to 2.38
-     - extracted core
-     - missed
-   * - drift of VOUT across the ripple window
-     - at most 0.2
-     - 0.00435
-     - %/us
-     - fast
-     - 0.00112 to 0.00435
-     - extracted core
-     - met
-   * - drift of VOUT across the window of the final reading after settling
-     - at most 0.2
-     - 0.000787
-     - %/us
-     - fast
-     - 0.000538 to 0.000787
-     - extracted core
-     - met
-   * - drift of VOUT across the windows before and after the 100 to 140 mV step
-     - at most 0.2
-     - 0.0147
-     - %/us
-     - fast
-     - 0.00306 to 0.0147
-     - extracted core
-     - met
-   * - time after the 100 to 140 mV peak step until the period-averaged VOUT stays within 0.5% of its final value
-     - at most 5
-     - 0.698
-     - us
-     - slow
-     - 0.579 to 0.698
-     - extracted core
-     - met
-   * - drift of VOUT across the supply current window
-     - at most 0.2
-     - 0.00247
-     - %/us
-     - tt
-     - 0.00247 to 0.00247
-     - extracted core
-     - met
-   * - drift of VOUT across the sine and trapezoid windows
-     - at most 0.2
-     - 0.000227
-     - %/us
-     - tt
-     - 0.000227 to 0.000227
-     - extracted core
-     - met
-   * - drift of VOUT across the window of the final reading after power-up
-     - at most 0.2
-     - 4.95e-05
-     - %/us
-     - slow
-     - 1.14e-06 to 4.95e-05
-     - extracted core
-     - met
-   * - acquisition of 20 mV peak at 10 MHz from the zero-input floor, into a 5% band of the final reading
-     - at most 10
-     - 3.18
-     - us
-     - fast
-     - 1.39 to 3.18
-     - extracted core
-     - met
-   * - acquisition of 20 mV peak at 100 MHz from the zero-input floor, into a 5% band of the final reading
-     - at most 10
-     - 8.84
-     - us
-     - fast
-     - 5.12 to 8.84
-     - extracted core
-     - met
-   * - drift of VOUT across the window of each final acquisition reading
-     - at most 0.2
-     - 0.403
-     - %/us
-     - fast
-     - 0.000898 to 0.403
-     - extracted core
-     - missed
-   * - replica pedestal over the main one at zero input, Ib from 10 nA to 150 uA; never negative, so the zero-input state keeps its equilibrium
-     - at least 0
-     - 0.721
-     - %
-     - fast
-     - 0.721 to 1.09
-     - extracted squarer
-     - met
-   * - added error at 100 MHz relative to 10 MHz, 100 mV peak, at the corners beside the specification's slow one
-     - at most 5
-     - 6.99
-     - %
-     - fast
-     - 4.78 to 6.99
-     - extracted core
-     - missed
-   * - conformance error at 100 MHz, 40 to 200 mV peak, normalised at 100 mV peak and 10 MHz
-     - at most 5
-     - 19.4
-     - % of reading
-     - fast
-     - 13.2 to 19.4
-     - extracted core
-     - missed
-   * - conformance error at 100 MHz, 20 mV peak, normalised at 100 mV peak and 10 MHz
-     - at most 10
-     - 43.2
-     - % of reading
-     - fast
-     - 31.6 to 43.2
-     - extracted core
-     - missed
-   * - transconductor Gm into the squarer at 1.5 V common mode
-     - at least 0.9, at most 1.1
-     - 1.05
-     - mS
-     - fast
-     - 0.983 to 1.05
-     - schematic
-     - met
-   * - transconductor systematic output offset, servo absent
-     - at least -0.5, at most 0.5
-     - -0.06
-     - uA
-     - fast
-     - -0.06 to 0.00588
-     - schematic
-     - met
-   * - phase margin of the offset servo loop around SQIN at zero input, Ib near 0.1 uA
-     - at least 45
-     - 58.5
-     - degrees
-     - slow
-     - 58.5 to 130
-     - schematic servo and transconductor, extracted squarer
-     - met
-   * - phase margin of the offset servo loop around SQIN at 20 mV peak, Ib near 14 uA
-     - at least 45
-     - 72.6
-     - degrees
-     - tt
-     - 72.6 to 73
-     - schematic servo and transconductor, extracted squarer
-     - met
-   * - phase margin of the offset servo loop around SQIN at 200 mV peak, Ib near 141 uA
-     - at least 45
-     - 75.3
-     - degrees
-     - slow
-     - 75.3 to 75.8
-     - schematic servo and transconductor, extracted squarer
-     - met
-   * - test level error, worst of 25, 50 and 100 uA
-     - at most 1
-     - 0.898
-     - %
-     - tt, 3sigma of 10 samples
-     - -0.0655 to 0.898
-     - schematic
-     - met
-   * - current into SQIN with TEN low
-     - at most 10
-     - 0.245
-     - nA
-     - fast
-     - 0.179 to 0.245
-     - schematic
-     - met
-   * - level shifter delay into 50 fF
-     - at most 5
-     - 2.36
-     - ns
-     - slow
-     - 1.93 to 2.36
-     - schematic
-     - met
-   * - level shifter output edge into 50 fF
-     - at most 2
-     - 0.7
-     - ns
-     - fast
-     - 0.593 to 0.7
-     - schematic
-     - met
-   * - comparator resolves ±1 mV at 0.08, 0.24 and 0.5 V common mode
-     - at least 1
-     - 1
-     - 
-     - tt
-     - 1 to 1
-     - schematic
-     - met
-   * - comparator input offset at 0.24 V with unequal tap impedances, three sigma of ten seeds
-     - at most 3.5
-     - 1.99
-     - mV
-     - tt, 3sigma of 10 samples
-     - -1.81 to 1.99
-     - schematic
-     - met
-
+A dash marks a corner at which the row is not run, and a typical value where
+the run recorded only the corner's seeds. A row judged on the 3-sigma spread
+of ten seeds gives the mean minus and plus three sigma as its minimum and
+maximum. In the source column, extracted core means that every drawn block
+in the bench (the squarer, the averaging array and the output mirror with its
+loads) was simulated from its extracted layout, and every other block from its
+schematic with estimated wire loads. Model rows come from the model bench,
+which takes the model's parameters from block simulations and compares the
+model with the transistors. RTL rows simulate the sequencer in Icarus, and
+routed-layout rows check the sequencer after the stock OpenROAD flow.
 
 The drawn blocks also have rows of their own, each simulated from its
 extracted layout alone (signoff/dorms_sq.toml, signoff/dorms_avg.toml and
@@ -617,6 +229,77 @@ one third of VOUT against the same tap of a replica load that carries the
 threshold current, so the spread of the rppd sheet resistance cancels. The
 tester sets ITH to a fraction of ITEST, for example 0.85 for a lower limit and
 1.15 for an upper limit in a second run.
+
+The sequence is counted in rising TCLK edges from TEST_EN rising. The third
+edge selects the first level and starts CHOP, and each level lasts 136
+cycles. The comparator delivers its decision one cycle after the edge that
+clocks it, and CMP passes through a two-flop synchroniser, so the counted
+decisions are taken 126 to 133 cycles after SEL changes. The test current
+therefore settles for 126 cycles before the first counted decision, which is
+12.6 us at a 10 MHz TCLK. A level's pass bit is set on the edge that ends it,
+and DONE rises with PASS[2] on the 411th edge, about 41 us after TEST_EN rises
+at 10 MHz. SEL and TEN then return to zero, so the test current is off, and
+PASS and DONE hold until TEST_EN falls. TEST_EN low clears the sequencer and
+its outputs at once, with no clock edge needed. Because TEST_EN is
+asynchronous, an edge that follows its rise by less than the setup time of the
+synchroniser's flop may not count, which delays the whole sequence by one
+cycle.
+
+The sequencer is closed at a 50 ns TCLK period by the kit's stock OpenROAD
+flow, with a 5% derate and 0.2 ns of setup uncertainty. One flow run gave a
+worst slack of 0.306 ns at the slow Liberty corner (1.08 V, 125 C) and
+0.100 ns at the fast corner (1.32 V, -40 C), so TCLK can run at up to 20 MHz.
+At 20 MHz the settling before the counted decisions is 6.3 us and the whole
+sequence about 20.5 us. The whole-macro test-mode bench runs the sequence at
+20 MHz at every corner.
+
+The timing of the test-mode pins is given below. Cycles are TCLK periods. The
+output delay is the bound that the flow's constraints set at 20 MHz, met at
+both Liberty corners into 50 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - TCLK frequency
+     -
+     - 10
+     - 20
+     - MHz
+   * - TEST_EN rising to the first level selected (test current on)
+     - 3
+     - 3
+     - 4
+     - rising TCLK edges
+   * - SEL change to the counted decisions of a level
+     - 126
+     -
+     - 133
+     - cycles
+   * - length of each level
+     - 136
+     - 136
+     - 136
+     - cycles
+   * - TEST_EN rising to PASS[0], PASS[1] and PASS[2] set
+     -
+     - 139, 275, 411
+     -
+     - rising TCLK edges
+   * - TEST_EN rising to DONE high
+     - 411
+     - 411
+     - 412
+     - rising TCLK edges
+   * - TCLK rising to PASS and DONE valid
+     -
+     -
+     - 40
+     - ns
 
 5. Typical curves
 =================

@@ -112,15 +112,17 @@ installs what it uses:
 `signoff run` on every configuration in `signoff/`, and prints the pending
 list. `make signoff` runs the layout and the sign-off alone. `make logic`
 runs the sequencer's self-checking testbench and its reset test in Icarus,
-the same two runs as the sign-off's logic_bench and logic_reset rows. Four
+the same two runs as the sign-off's logic_bench and logic_reset rows. Five
 studies stay outside CI: `make crossings` runs the block benches at the six corner
 crossings into build/crossings/table.txt, `make bandwidth` reads the 100 MHz
 level staircase at 10 to 100 MHz at tt, slow and fast into
 build/bandwidth/table.txt, `make plots` redraws the datasheet figures from the
-last sign-off run, and `make layout` alone writes the GDS into build/layout/
-and a picture of each drawn block into doc/figures/. `make flow` takes the
-sequencer through the stock OpenROAD flow into build/flow/, as the bench
-logic_flow does in the sign-off, in about 70 s on two threads.
+last sign-off run, `make datasheet` writes the datasheet's electrical
+characteristics (doc/characteristics.rst) from the same run, and `make layout`
+alone writes the GDS into build/layout/ and a picture of each drawn block into
+doc/figures/. `make flow` takes the sequencer through the stock OpenROAD flow
+into build/flow/, as the bench logic_flow does in the sign-off, in about 70 s
+on two threads.
 
 ## Tools
 
@@ -129,7 +131,7 @@ logic_flow does in the sign-off, in about 70 s on two threads.
 | `signoff` | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
 | ngspice 45 | every bench, with the kit's PSP and r3_cmc models |
 | Icarus Verilog | the sequencer image that d_cosim loads, and the sequencer's testbench and reset test |
-| Python 3 with numpy and pytest | figures from the benches' waveforms, and their tests |
+| Python 3.11 or later with numpy and pytest | figures from the benches' waveforms, the datasheet's characteristics table (tomllib), and their tests |
 | IHP SG13G2 PDK under `$PDK_ROOT` | sg13_hv and sg13_lv MOS, rppd, cap_cmim, and the SG13_dev PCells |
 | KLayout 0.30 with its Python module | the layout scripts of the drawn core and their pictures |
 | matplotlib | `make plots` only, installed by that target |
@@ -144,7 +146,7 @@ logic_flow does in the sign-off, in about 70 s on two threads.
 | `rtl/` | the sequencer, the rule that builds its d_cosim image, and its testbench and reset test in `rtl/tb/` |
 | `flow/` | the sequencer's OpenROAD flow settings, constraints and measurement scripts |
 | `benches/` | ngspice testbenches, and the fixtures they include |
-| `dorms/` | measurement code that turns waveforms into figures |
+| `dorms/` | measurement code that turns waveforms into figures, and the datasheet's characteristics table |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, and the planted faults |
+| `tests/` | tests of the measurement code, their own inputs in `tests/cases/`, and the planted faults |
 | `doc/` | design review table and design notes |
