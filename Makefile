@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/cosim.mk
 
-.PHONY: all deps test logic typical signoff pending plots datasheet crossings bandwidth layout flow model clean
+.PHONY: all deps test logic typical signoff pending plots datasheet crossings bandwidth noise layout flow model clean
 
 all: cosim
 
@@ -115,6 +115,13 @@ crossings: deps all
 # core into build/bandwidth/table.txt, two runs at a time
 bandwidth: deps layout
 	$(PYTHON) benches/bandwidth/table.py
+
+# output noise at zero input and at 20, 100 and 200 mV peak, estimate from
+# .noise, into build/noise/table.txt; NOISE_CORNERS="tt slow fast" for all three
+NOISE_CORNERS ?= tt
+
+noise: deps layout
+	$(PYTHON) benches/noise/table.py --corners $(NOISE_CORNERS)
 
 clean:
 	rm -rf build

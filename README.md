@@ -112,17 +112,19 @@ installs what it uses:
 `signoff run` on every configuration in `signoff/`, and prints the pending
 list. `make signoff` runs the layout and the sign-off alone. `make logic`
 runs the sequencer's self-checking testbench and its reset test in Icarus,
-the same two runs as the sign-off's logic_bench and logic_reset rows. Five
+the same two runs as the sign-off's logic_bench and logic_reset rows. Six
 studies stay outside CI: `make crossings` runs the block benches at the six corner
 crossings into build/crossings/table.txt, `make bandwidth` reads the 100 MHz
 level staircase at 10 to 100 MHz at tt, slow and fast into
 build/bandwidth/table.txt, `make plots` redraws the datasheet figures from the
 last sign-off run, `make datasheet` writes the datasheet's electrical
-characteristics (doc/characteristics.rst) from the same run, and `make layout`
-alone writes the GDS into build/layout/ and a picture of each drawn block into
-doc/figures/. `make flow` takes the sequencer through the stock OpenROAD flow
-into build/flow/, as the bench logic_flow does in the sign-off, in about 70 s
-on two threads.
+characteristics (doc/characteristics.rst) from the same run, `make noise`
+estimates the output noise from .noise at zero input and at 20, 100 and
+200 mV peak into build/noise/table.txt (tt, or `NOISE_CORNERS="tt slow
+fast"`), and `make layout` alone writes the GDS into build/layout/ and a
+picture of each drawn block into doc/figures/. `make flow` takes the
+sequencer through the stock OpenROAD flow into build/flow/, as the bench
+logic_flow does in the sign-off, in about 70 s on two threads.
 
 ## Tools
 
