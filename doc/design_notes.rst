@@ -431,3 +431,21 @@ margin that the flow repairs to. With an empty HOME the flow's KLayout step
 created its settings folder at the file-system root, so the script points
 HOME and XDG_RUNTIME_DIR into its work folder. It also empties its own work
 folder first, because the flow reuses results it finds there.
+
+1.25 Output noise estimate
+--------------------------
+
+The noise record is an estimate from .noise, because ngspice has no periodic
+noise analysis. The rppd units were checked first: one load unit reads within
+0.03 % of 4kTR at every corner. At a reading the estimate has three parts:
+the noise current at SQIN folded about the carrier into Ib, the baseband
+noise of the loop core (pedestal path, averaging array), and the output
+stage, each taken at the zero-signal operating point with Ib held by a bench
+sink. The loop core, mainly the S16 and D16 units, the squarer's pedestal
+devices and the correction resistors, turned out to be the largest part, so a
+bench with a DC current into ISA in place of the squared signal measures it.
+Three traps were met: .noise reports "too many iterations without
+convergence" when its input source has no AC value; the device total that the
+summary prints for an rppd resistor can exceed the circuit total, so the
+contributions are summed from their generators; and in a control loop a file
+name must carry a variable as {$level}.
