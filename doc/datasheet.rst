@@ -195,6 +195,124 @@ within 0.5 % in 0.58 to 0.70 us (loop_step bench). A signal whose envelope
 moves at 0.2 to 1.4 MHz therefore reads as the mean of its local RMS rather
 than its true RMS, as section 1 describes.
 
+3.4 Output noise
+----------------
+
+The output noise below is an estimate from .noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient. At zero
+input it is the noise of the macro's DC operating point. At a reading it adds
+three parts, each taken at the zero-signal operating point with Ib held at
+the level's value: the noise current at SQIN beside the carrier, folded into
+Ib, the baseband noise of the loop core, and the output stage. The rppd
+units make their thermal noise in .noise (one load unit reads within 0.03 %
+of 4kTR). The figures come from ``make noise`` with NOISE_CORNERS set to tt,
+slow and fast, nominal, on the extracted core, integrated from 1 kHz to
+100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - tt
+     - slow
+     - fast
+   * - zero input, uV rms
+     - 18.3
+     - 16.2
+     - 20.5
+   * - 20 mV peak at 10 MHz, uV rms (% of reading)
+     - 140 (0.136)
+     - 139 (0.125)
+     - 135 (0.145)
+   * - 100 mV peak at 10 MHz, uV rms (% of reading)
+     - 314 (0.061)
+     - 310 (0.056)
+     - 307 (0.066)
+   * - 200 mV peak at 10 MHz, uV rms (% of reading)
+     - 455 (0.044)
+     - 448 (0.040)
+     - 444 (0.048)
+
+At zero input the rppd load makes 80 to 90 % of the noise power. At a
+reading the loop core dominates, mostly the D16 and S16 units and the
+squarer's pedestal devices, and the transconductor's tails and degeneration
+make most of the noise at SQIN. The loop passes its noise up to 0.38 MHz at
+20 mV and 0.94 to 1.14 MHz at 200 mV. A 100 MHz carrier gives the same
+figures within 1 %.
+
+3.5 Behavioural model
+---------------------
+
+A Python model (dorms/model.py) describes the detector by its equations: the
+transconductor's delivered current against frequency and Ib, its compression
+and the offset left by the servo, the stacked-pair squarer law of the EKV
+model with the replica's gate shift (which gives the moderate-inversion gain,
+the low-level correction and the 4 Ib clipping), the 8:1 ratios of the array,
+the pedestal subtraction, the floor current, the output mirror and load, the
+averaging time constant of the ISA node against Ib and the output filter. The
+model bench of the sign-off fits these parameters at each corner to block
+simulations (the squarer's DC law, the front end's AC and DC transfer, the
+array and output stage in DC and with small steps) and runs the transistors
+on the conformance staircase and at 100 mV peak and 100 MHz. The table below
+compares the two in the sign-off run named at the end of section 6, as
+conformance error in % of reading at 10 MHz, normalised at 100 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt model
+     - tt transistors
+     - slow model
+     - slow transistors
+     - fast model
+     - fast transistors
+   * - 20 mV
+     - 0.09
+     - -1.18
+     - -2.27
+     - -3.42
+     - 1.09
+     - -0.82
+   * - 40 mV
+     - 0.34
+     - -0.36
+     - -1.01
+     - -1.61
+     - 1.15
+     - 0.14
+   * - 70 mV
+     - 0.22
+     - -0.02
+     - -0.28
+     - -0.48
+     - 0.55
+     - 0.21
+   * - 140 mV
+     - -0.28
+     - -0.14
+     - 0.12
+     - 0.25
+     - -0.59
+     - -0.38
+   * - 200 mV
+     - -0.77
+     - -0.54
+     - 0.01
+     - 0.17
+     - -1.43
+     - -1.05
+
+At 200 mV the model agrees within 0.24 % (tt), 0.15 % (slow) and 0.38 %
+(fast) of reading, against the limit of 1.5 %, and at 20 mV within 1.27, 1.15
+and 1.91 %. At 100 MHz it does not describe the detector: it reads 100 mV
+5.4 to 7.3 % above its 10 MHz reading, where the transistors read 2.8 to
+7.0 % below. The model scales the squarer's current by the small-signal
+response of SQIN, while at 100 MHz one squarer device nearly turns off in
+every half cycle and the node's conductance collapses, which a model
+quasi-static in the carrier leaves out. Its records above 10 MHz are
+therefore shown only as the model's view.
+
 4. Test mode
 ============
 

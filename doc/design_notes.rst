@@ -386,15 +386,26 @@ The squarer is the stacked pair of the EKV law, u(I1) + u(I2) = 2 u(Ib), with
 a specific current fitted at each Ib, so the moderate-inversion gain, the
 replica's gate shift and the 4 Ib clipping come out of one equation. The same
 bench runs the conformance staircase and 100 mV at 100 MHz on the transistors.
-At 10 MHz and 200 mV the model and the transistors agree within 0.73 % (tt),
-0.51 % (slow) and 0.79 % (fast) of reading, and at 20 mV within 1.8, 1.7 and
-1.4 %, where the model reads low (first runs of the bench, extracted core).
+In the clean-clone CI run of commit 572f715 the model and the transistors
+agree at 10 MHz and 200 mV within 0.24 % (tt), 0.15 % (slow) and 0.38 %
+(fast) of reading, and at 20 mV within 1.27, 1.15 and 1.91 %.
 
-At 100 MHz the model reads 100 mV 5.5 to 7.4 % high against its 10 MHz
+The first fit agreed at 200 mV within only 0.51 to 0.79 % and read 20 mV
+1.4 to 1.8 % low. It took the squarer's pedestal over twice the bench's Ib as
+a gain of the squarer, 1.087 at 3.5 uA falling to 1.005 at 200 uA, although
+it was the ratio of the bench's own 8:1 sink drifting with level, so the
+signal gain was scaled the wrong way. The squarer tables are now keyed by the
+Ib that the squarer carried, half its pedestal. The array ratios had been
+taken from the small-signal change of IB8a against the diode's input, which
+the S16 drains at ISA share, and read 7.5 to 8.0. They are now the
+large-signal ratios with the replica idle, 8.29 at 3.5 uA falling to 8.00 at
+200 uA (tt).
+
+At 100 MHz the model reads 100 mV 5.4 to 7.3 % high against its 10 MHz
 reading, while the transistors read 2.8 to 7.0 % low. The model scales the
 current by V(SQIN) from the small-signal AC run, which peaks by 4 to 7 % near
-100 MHz at 28 to 141 uA, because the source of M1 looks inductive through the
-bias node V1. The large-signal behaviour of SQIN, where one squarer device
+100 MHz at 28 to 141 uA. A source of M1 that looks inductive through the bias
+node V1 would explain the peaking, but that was not checked. The large-signal behaviour of SQIN, where one squarer device
 nearly turns off every half cycle and the node's conductance collapses, is
 not in a quasi-static model. The model's 100 MHz figures and records are
 therefore not used for design decisions, and the bench prints the mismatch as
