@@ -50,7 +50,7 @@ its schematic with estimated wire loads, which the table below calls the
 extracted core.
 
 The figures below come from the whole `.ci/run` on a clean clone of commit
-f8f3a43. Its whole-macro sign-off ended SIGNOFF OPEN, with every failure
+572f715. Its whole-macro sign-off ended SIGNOFF OPEN, with every failure
 standing in `signoff/pending`. The worst figure is over tt, slow and fast,
 with ten mismatch seeds a corner where the row asks for them. The datasheet
 (DORMS true RMS-to-DC detector, section 3.1) gives every row.
@@ -76,6 +76,10 @@ with ten mismatch seeds a corner where the row asks for them. The datasheet
 | Gm of the transconductor | 0.9 to 1.1 mS | 0.983 to 1.054 mS | slow to fast | schematic |
 | drift of a reading window at 10 MHz | at most 0.2 %/us | 0.106 %/us | fast, seed 7 | extracted core |
 | drift of a reading window at 100 MHz | at most 0.2 %/us | 2.38 %/us (missed) | fast, 20 mV | extracted core |
+| model against transistors, conformance at 10 MHz and 200 mV | at most 1.5 % | 0.38 % | fast | model |
+| model at crest factor 3 (stretch), 10 MHz bursts of two cycles | at most 5 % | 14.1 % (missed) | slow | model |
+| sequencer testbench failures, reset test unknown outputs | 0 | 0 and 0 | | RTL |
+| sequencer flow: route violations, worst slack slow / fast at 20 MHz | 0, at least 0 ns | 0, 0.306 / 0.100 ns | | routed layout |
 
 The drawn blocks' own configurations, each simulating its block alone from
 its extracted layout, gave the figures below in the same run.
@@ -94,7 +98,14 @@ it holds its limit (`make bandwidth`, extracted core, nominal): 20 mV holds to
 50 MHz at tt and slow and 30 MHz at fast, 40 mV to 50 MHz, and 100 and 200 mV
 to 100 MHz at tt and slow and 70 MHz at fast.
 
-The whole `.ci/run` took 1639 s on 8 cores, within the 30-minute target.
+The model bench also prints its agreement at 20 mV (1.15 to 1.91 %) and
+at 100 MHz, where the model reads 100 mV 5.4 to 7.3 % high against its 10 MHz
+reading while the transistors read 2.8 to 7.0 % low, so the model is not
+used above 10 MHz. The three planted faults of signoff/dorms.toml (floor
+current open, one degeneration string open, a pass bit from four decisions of
+eight) and the layout fault of signoff/dorms_avg.toml were each caught.
+
+The whole `.ci/run` took 1419 s on 8 cores, within the 30-minute target.
 Rows not met and parts not built stand in `signoff/pending`, which CI
 prints. Each bench's CPU time is noted beside it in `signoff/dorms.toml`.
 
@@ -122,7 +133,9 @@ characteristics (doc/characteristics.rst) from the same run, `make noise`
 estimates the output noise from .noise at zero input and at 20, 100 and
 200 mV peak into build/noise/table.txt (tt, or `NOISE_CORNERS="tt slow
 fast"`), and `make layout` alone writes the GDS into build/layout/ and a
-picture of each drawn block into doc/figures/. `make flow` takes the
+picture of each drawn block into doc/figures/. `make model` runs the
+model bench at one corner (CORNER=tt by default) into build/model/, leaving
+the fitted parameters in parameters.json beside its block runs. `make flow` takes the
 sequencer through the stock OpenROAD flow into build/flow/, as the bench
 logic_flow does in the sign-off, in about 70 s on two threads.
 
