@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/cosim.mk
 
-.PHONY: all deps test logic typical signoff pending plots datasheet crossings bandwidth noise layout flow model clean
+.PHONY: all deps test logic typical signoff pending plots datasheet crossings bandwidth noise records record_plots layout flow model clean
 
 all: cosim
 
@@ -122,6 +122,21 @@ NOISE_CORNERS ?= tt
 
 noise: deps layout
 	$(PYTHON) benches/noise/table.py --corners $(NOISE_CORNERS)
+
+# model records at tt, slow and fast from the model bench's parameters of the
+# last sign-off run (RECORDS_RUN=build/model reads make model's), each a text
+# table and its data in build/records, two records at a time, longest first
+RECORDS     := settling agc crest_factor conformance frequency
+RECORDS_RUN ?= build/signoff/dorms
+
+records: deps
+	@mkdir -p build/records
+	@printf '%s\n' $(RECORDS) | xargs -P 2 -I NAME $(PYTHON) -m dorms.records NAME --run $(RECORDS_RUN)
+
+# figures of the model records and of the noise estimate into doc/figures
+record_plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m dorms.record_plots build/records doc/figures build/noise
 
 clean:
 	rm -rf build

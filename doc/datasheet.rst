@@ -117,7 +117,7 @@ analog top level.
 ------------------------------
 
 The table below gives every row of the sign-off run named at the end of
-section 6 (``signoff run signoff/dorms.toml``), with the typical value from
+section 7 (``signoff run signoff/dorms.toml``), with the typical value from
 the nominal run of each corner and the minimum and maximum over that run and
 the corner's mismatch seeds.
 
@@ -149,7 +149,8 @@ mismatch, and every reading was normalised at 100 mV peak and 10 MHz of its
 own corner. A level is listed at the highest swept frequency up to which it
 held its limit with a settled reading (drift of 0.2 %/us or less) at every
 swept frequency. The error at that frequency is given in parentheses. The
-figures were made by ``make bandwidth``.
+figures were made by ``make bandwidth`` on commit f8f3a43, whose circuit this
+revision keeps.
 
 .. list-table::
    :header-rows: 1
@@ -186,14 +187,50 @@ not resolved, and mismatch adds to these nominal figures as in section 3.1.
 3.3 Averaging time
 ------------------
 
-The loop averages over a time constant of about 0.3 us at 100 mV peak, and
-longer at low level (benches of the first cut's schematic). From zero input,
-20 mV peak enters a 5 % band of its final reading within 1.4 to 3.2 us at
-10 MHz and 5.1 to 8.8 us at 100 MHz (acquisition bench, extracted core,
-tt, slow and fast). After a step from 100 to 140 mV peak the reading settles
-within 0.5 % in 0.58 to 0.70 us (loop_step bench). A signal whose envelope
-moves at 0.2 to 1.4 MHz therefore reads as the mean of its local RMS rather
-than its true RMS, as section 1 describes.
+The loop averages the squared input on the ISA node, whose time constant
+falls as Ib rises. The model of section 3.5 (``make records``, parameters
+of the sign-off run named at the end of section 7) gives the response of VOUT
+to a 10 % level step at 10 MHz and the transfer of a small amplitude
+modulation in the table below, for tt. Slow and fast lie within 8 % of the
+tt times and within 11 % of its -3 dB frequencies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - 63 % time
+     - Within 0.5 %
+     - AM -3 dB frequency
+   * - 20 mV peak
+     - 0.49 us
+     - 1.18 us
+     - 374 kHz
+   * - 50 mV peak
+     - 0.35 us
+     - 0.79 us
+     - 565 kHz
+   * - 100 mV peak
+     - 0.28 us
+     - 0.60 us
+     - 744 kHz
+   * - 200 mV peak
+     - 0.23 us
+     - 0.49 us
+     - 906 kHz
+
+On the transistors (extracted core, tt, slow and fast), 20 mV peak enters a
+5 % band of its final reading from zero input within 1.4 to 3.2 us at 10 MHz
+and 5.1 to 8.8 us at 100 MHz (acquisition bench), and after a step from 100
+to 140 mV peak the reading settles within 0.5 % in 0.58 to 0.70 us (loop_step
+bench).
+
+The reading is the RMS of the input over about one averaging time. A signal
+whose envelope moves more slowly than the AM -3 dB frequency reads as the mean
+of its local RMS rather than its true RMS, and reads low by an amount that
+grows with its crest factor (section 3.6). The detector suits an AGC loop that
+must settle on a short preamble. A transmit-level monitor on a modulated
+signal needs the second range with a larger averaging capacitor, which this
+revision does not have.
 
 3.4 Output noise
 ----------------
@@ -254,7 +291,7 @@ model bench of the sign-off fits these parameters at each corner to block
 simulations (the squarer's DC law, the front end's AC and DC transfer, the
 array and output stage in DC and with small steps) and runs the transistors
 on the conformance staircase and at 100 mV peak and 100 MHz. The table below
-compares the two in the sign-off run named at the end of section 6, as
+compares the two in the sign-off run named at the end of section 7, as
 conformance error in % of reading at 10 MHz, normalised at 100 mV.
 
 .. list-table::
@@ -312,6 +349,54 @@ response of SQIN, while at 100 MHz one squarer device nearly turns off in
 every half cycle and the node's conductance collapses, which a model
 quasi-static in the carrier leaves out. Its records above 10 MHz are
 therefore shown only as the model's view.
+
+3.6 Crest factor
+----------------
+
+The squarer clips beyond 4 Ib, so a signal with a crest factor of up to 4
+reads its true RMS once the loop has settled on it. The loop's own averaging
+time sets how fast the envelope must move for that. The table below gives the
+error of gated carriers against a steady sine of the same RMS (70.7 mV rms),
+from the model at tt (``make records``), for a 10 MHz carrier. A gated sine
+of duty D has a crest factor of sqrt(2/D).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crest factor
+     - Envelope 0.1 MHz
+     - Envelope 0.5 to 0.6 MHz
+     - Envelope 1.0 to 1.25 MHz
+     - Fastest envelope
+   * - 1.5
+     - -3.0 %
+     - -0.7 %
+     - -0.3 %
+     -
+   * - 2
+     - -25 %
+     - -13 %
+     - -6.6 %
+     - -0.4 % at 5 MHz
+   * - 3
+     - -47 %
+     - -27 %
+     - -14.1 %
+     -
+   * - 4
+     - -58 %
+     - -31 %
+     - -16.6 %
+     -
+
+With a 100 MHz carrier the envelope can move faster, and the model (whose
+100 MHz figures are only its own view, section 3.5) gives: crest factor 3 reads
+-7.7 % at 1.9 MHz, -1.2 % at 5.6 MHz and -0.4 % at 11 MHz, and crest factor 4
+reads -21 % at 1 MHz. The specification's stretch row, 5 % at crest factor 3,
+is judged on a 10 MHz sine in bursts of two cycles in nine (envelope
+1.11 MHz), which reads 14.0 to 14.5 % low at tt, slow and fast (model bench)
+and does not meet it. The slow and fast corners give the same sweep within
+about 1 point.
 
 4. Test mode
 ============
@@ -425,14 +510,116 @@ both Liberty corners into 50 fF.
 The conformance error against input level at 10 MHz is shown below for ten
 mismatch seeds at each corner, normalised at 100 mV, and the error at 100 MHz
 for the nominal run of each corner against the same 10 MHz reading. Both come
-from the extracted core in the sign-off run named at the end of section 6
+from the extracted core in the sign-off run named at the end of section 7
 (``make plots`` made the figures from its run folder).
 
 .. image:: figures/conformance.png
 
 .. image:: figures/conformance_100mhz.png
 
-6. Limitations
+The model's records (``make records`` and ``make record_plots``, parameters
+of the same sign-off run) follow: the conformance map against level at 10,
+20, 50 and 100 MHz for each corner, the frequency response of the reading
+relative to 10 MHz, the AM response at 100 mV peak, and the crest-factor sweep
+at tt. The model's 100 MHz figures read 5 to 7 % above the transistors'
+(section 3.5), so the extracted-core curves above are the ones to use there.
+
+.. image:: figures/record_conformance.png
+
+.. image:: figures/record_frequency.png
+
+.. image:: figures/record_am.png
+
+.. image:: figures/record_crest_factor.png
+
+The output noise density at VOUT, estimated from .noise (``make noise`` with
+NOISE_CORNERS set to tt, slow and fast, extracted core, nominal), is shown
+below at zero input and at 20, 100 and 200 mV peak with a 10 MHz carrier. The
+peak near 10 MHz is the low-frequency noise at SQIN folded by the carrier.
+
+.. image:: figures/noise.png
+
+The drawn core (``make layout``) is shown below: the squarer, the averaging
+array with its capacitor, and the output mirror with its loads.
+
+.. image:: figures/layout_dorms_sq.png
+
+.. image:: figures/layout_dorms_avg.png
+
+.. image:: figures/layout_dorms_out.png
+
+6. Application notes
+====================
+
+6.1 AGC loop
+------------
+
+In an AGC loop the detector sits behind a variable-gain amplifier, and an
+integrator drives the amplifier's gain control with VOUT - Vset. The model
+(``make records``, parameters of the sign-off run named at the end of section
+7) closes such a loop at 10 MHz with an amplifier of 30 dB - 50 dB/V times
+its control voltage and an integrator time constant tau_i of 3 us. The table
+below gives the loop at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setpoint
+     - Crossover
+     - Phase margin
+     - Highest crossover at 45 degrees
+     - 6 dB step up, to 0.1 dB
+     - 6 dB step down, to 0.1 dB
+   * - 20 mV peak
+     - 31 kHz
+     - 84 degrees
+     - 223 kHz
+     - 17.7 us
+     - 21.5 us
+   * - 50 mV peak
+     - 76 kHz
+     - 78 degrees
+     - 294 kHz
+     - 6.5 us
+     - 8.2 us
+   * - 100 mV peak
+     - 149 kHz
+     - 71 degrees
+     - 346 kHz
+     - 2.7 us
+     - 3.8 us
+   * - 200 mV peak
+     - 288 kHz
+     - 58 degrees
+     - 395 kHz
+     - 1.7 us (0.26 dB overshoot)
+     - 1.5 us
+
+The detector's averaging time and output filter set the loop's limit. A
+crossover of about a fifth of the detector's AM -3 dB frequency (section 3.3)
+keeps 70 degrees of margin, and no loop crosses over above about 350 kHz at
+100 mV with 45 degrees. VOUT is linear in the input amplitude while the
+amplifier is linear in dB, so the loop gain is proportional to the setpoint,
+whereas the detector's AM corner rises only from 374 to 906 kHz between 20 and
+200 mV. The integrator must therefore be chosen for the highest setpoint in
+use, and the loop is slower in proportion below it. A downward step settles
+more slowly than an upward one, because its error starts at half the setpoint
+instead of the whole of it. The slow and fast corners give crossovers within
+5 % of these.
+
+6.2 Test mode on a tester
+-------------------------
+
+The tester supplies ITEST (25 uA) and ITH through its own current sources,
+drives TCLK at up to 20 MHz and raises TEST_EN, then reads PASS[2:0] once DONE
+is high (section 4). ITH at 0.85 of ITEST checks a lower limit, and a second
+run at 1.15 an upper limit. The untrimmed trip error of up to 9.5 % (section
+3.1) lies inside these windows. The decisions of each level start 126 TCLK
+cycles after its level is selected, 12.6 us at 10 MHz and 6.3 us at 20 MHz,
+and the whole-macro test-mode bench runs the sequence at 20 MHz at every
+corner with no wrong pass bit.
+
+7. Limitations
 ==============
 
 The following are known and open in this revision.
@@ -450,7 +637,16 @@ The following are known and open in this revision.
 - The 8:1 ratio of the averaging array misses its block budget with ten
   seeds. It is a gain error, which the conformance rows normalise out and the
   trip row holds within its limit.
-- The second range with a switched averaging capacitor is not built.
+- The second range with a switched averaging capacitor is not built, so a
+  signal whose envelope moves below about 1 MHz reads the mean of its local
+  RMS (section 3.3), and crest factor 3 on a 10 MHz carrier reads 14 % low with
+  a 1.1 MHz envelope, against the 5 % stretch row (section 3.6).
+- The behavioural model agrees with the transistors at 10 MHz but not at
+  100 MHz (section 3.5).
+- The output noise is an estimate from .noise at a held operating point, not
+  a simulation of the large-signal, clocked circuit.
 
-The figures of sections 3.1, 3.3 and 5 come from ``signoff run signoff/dorms.toml``
-as ``.ci/run`` ran it on a clean clone of commit f8f3a43.
+The figures of sections 3.1, 3.5 and 5 come from ``signoff run
+signoff/dorms.toml`` as ``.ci/run`` ran it on a clean clone of commit
+572f715, and the model records of sections 3.3, 3.6 and 6.1 from ``make
+records`` on the parameters of that run. Section 3.2 names its own run.

@@ -460,3 +460,19 @@ convergence" when its input source has no AC value; the device total that the
 summary prints for an rppd resistor can exceed the circuit total, so the
 contributions are summed from their generators; and in a control loop a file
 name must carry a variable as {$level}.
+
+1.26 Step of the model's loop
+-----------------------------
+
+The model's envelope transient first took one step a carrier cycle, relaxing
+the diode current towards the cycle's inflow as if the inflow were fixed,
+although it falls as the diode current rises. Against a fine integration of
+the same equations (tt) that made the 63 % time of a small step 15 % short at
+20 mV and 34 % short at 200 mV at 10 MHz, and moved burst readings by up to
+13 points. Two one-step corrections, one with the inflow's slope and one
+relaxing the square of the diode current, were right on small steps but about
+18 points off on crest-factor bursts, where clipping beyond 4 Ib and the large
+swings break both assumptions. Each cycle is now split into steps of at most
+12.5 ns, which keeps the 63 % time within 5 % and burst readings within
+1 point of the fine integration. The crest-factor 3 figure of the model bench
+moved from 13.9 to about 14.1 % at tt.

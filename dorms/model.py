@@ -12,6 +12,7 @@ FEEDBACK_UNITS  = 8
 CARRIER_POINTS  = 32
 BISECTIONS      = 60
 NORMALISATION_V = 0.1
+LONGEST_STEP_S  = 12.5e-9
 
 
 # --------------------------------------------------------------------------
@@ -251,27 +252,37 @@ def conformance_errors(levels_volts, frequency, parameters, reference=None):
 # Envelope transient
 # --------------------------------------------------------------------------
 
-def envelope_response(envelope, frequency, parameters, diode=None, carrier="sine"):
+def substeps_of(frequency):
+    return max(1, math.ceil(1 / frequency / LONGEST_STEP_S - 1e-9))
+
+
+def envelope_response(envelope, frequency, parameters, diode=None, carrier="sine",
+                      substeps=None):
     """VOUT at the end of each carrier cycle for peaks envelope[k] (differential volts).
 
-    Each step is one carrier cycle. The averaging node relaxes towards the
-    cycle's inflow with the Ib-dependent time constant of the ISA node, and
-    the output follows through the output filter.
+    The averaging node relaxes towards the cycle's inflow with the
+    Ib-dependent time constant of the ISA node, and the output follows
+    through the output filter. The inflow falls as the diode current rises,
+    so one relaxation a cycle at 10 MHz settles 15 to 34 % too fast against a
+    fine integration. Each cycle is therefore split into substeps of at most
+    LONGEST_STEP_S, each with the cycle's peak.
     """
     p = parameters
-    period = 1 / frequency
+    substeps = substeps_of(frequency) if substeps is None else substeps
+    step = 1 / frequency / substeps
     envelope = np.asarray(envelope, dtype=float)
     if diode is None:
         diode = settled_diode(envelope[0], frequency, p, carrier)
     vout = output_volts(diode, p)
     trace = np.empty(len(envelope))
-    output_decay = math.exp(-period / p.output_tau_s)
+    output_decay = math.exp(-step / p.output_tau_s)
     for index, peak in enumerate(envelope):
-        inflow = diode_inflow(peak, frequency, diode, p, carrier)
-        ib = diode * FEEDBACK_UNITS
-        decay = math.exp(-period / float(p.averaging_tau(ib)))
-        diode = max(inflow + (diode - inflow) * decay, 1e-12)
-        vout = output_volts(diode, p) + (vout - output_volts(diode, p)) * output_decay
+        for _ in range(substeps):
+            inflow = diode_inflow(peak, frequency, diode, p, carrier)
+            ib = diode * FEEDBACK_UNITS
+            decay = math.exp(-step / float(p.averaging_tau(ib)))
+            diode = max(inflow + (diode - inflow) * decay, 1e-12)
+            vout = output_volts(diode, p) + (vout - output_volts(diode, p)) * output_decay
         trace[index] = vout
     return trace
 

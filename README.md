@@ -123,7 +123,7 @@ installs what it uses:
 `signoff run` on every configuration in `signoff/`, and prints the pending
 list. `make signoff` runs the layout and the sign-off alone. `make logic`
 runs the sequencer's self-checking testbench and its reset test in Icarus,
-the same two runs as the sign-off's logic_bench and logic_reset rows. Six
+the same two runs as the sign-off's logic_bench and logic_reset rows. Seven
 studies stay outside CI: `make crossings` runs the block benches at the six corner
 crossings into build/crossings/table.txt, `make bandwidth` reads the 100 MHz
 level staircase at 10 to 100 MHz at tt, slow and fast into
@@ -132,8 +132,13 @@ last sign-off run, `make datasheet` writes the datasheet's electrical
 characteristics (doc/characteristics.rst) from the same run, `make noise`
 estimates the output noise from .noise at zero input and at 20, 100 and
 200 mV peak into build/noise/table.txt (tt, or `NOISE_CORNERS="tt slow
-fast"`), and `make layout` alone writes the GDS into build/layout/ and a
-picture of each drawn block into doc/figures/. `make model` runs the
+fast"`), `make records` computes the model's records at tt, slow and fast
+from the model bench's parameters of the last sign-off run into
+build/records/ (crest-factor sweep, conformance map, frequency response,
+settling and AM response, and an AGC loop around the detector) in about
+3 minutes on two cores, `make record_plots` draws them into doc/figures/,
+and `make layout` alone writes the GDS into build/layout/ and a picture of
+each drawn block into doc/figures/. `make model` runs the
 model bench at one corner (CORNER=tt by default) into build/model/, leaving
 the fitted parameters in parameters.json beside its block runs. `make flow` takes the
 sequencer through the stock OpenROAD flow into build/flow/, as the bench
