@@ -121,28 +121,23 @@ installs what it uses:
 
 `bash .ci/run` runs the tests, draws the core (`make layout`) and then runs
 `signoff run` on every configuration in `signoff/`, and prints the pending
-list. `make signoff` runs the layout and the sign-off alone. `make logic`
-runs the sequencer's self-checking testbench and its reset test in Icarus,
-the same two runs as the sign-off's logic_bench and logic_reset rows. Seven
-studies stay outside CI: `make crossings` runs the block benches at the six corner
-crossings into build/crossings/table.txt, `make bandwidth` reads the 100 MHz
-level staircase at 10 to 100 MHz at tt, slow and fast into
-build/bandwidth/table.txt, `make plots` redraws the datasheet figures from the
-last sign-off run, `make datasheet` writes the datasheet's electrical
-characteristics (doc/characteristics.rst) from the same run, `make noise`
-estimates the output noise from .noise at zero input and at 20, 100 and
-200 mV peak into build/noise/table.txt (tt, or `NOISE_CORNERS="tt slow
-fast"`), `make records` computes the model's records at tt, slow and fast
-from the model bench's parameters of the last sign-off run into
-build/records/ (crest-factor sweep, conformance map, frequency response,
-settling and AM response, and an AGC loop around the detector) in about
-3 minutes on two cores, `make record_plots` draws them into doc/figures/,
-and `make layout` alone writes the GDS into build/layout/ and a picture of
-each drawn block into doc/figures/. `make model` runs the
-model bench at one corner (CORNER=tt by default) into build/model/, leaving
-the fitted parameters in parameters.json beside its block runs. `make flow` takes the
-sequencer through the stock OpenROAD flow into build/flow/, as the bench
-logic_flow does in the sign-off, in about 70 s on two threads.
+list. The other targets below serve the design work and the datasheet, and
+stay outside CI unless the table says otherwise.
+
+| Target | What it does |
+|---|---|
+| `make signoff` | the layout and the sign-off of every configuration, as CI runs them |
+| `make layout` | the GDS of the drawn blocks into build/layout/, and a picture of each into doc/figures/ |
+| `make model` | the model bench at one corner (CORNER=tt by default) into build/model/, with the fitted parameters in parameters.json |
+| `make logic` | the sequencer's self-checking testbench and its reset test in Icarus, the runs of the rows logic_bench and logic_reset |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow/, as the bench logic_flow does, in about 70 s on two threads |
+| `make crossings` | the block benches at the six corner crossings into build/crossings/table.txt |
+| `make bandwidth` | the 100 MHz level staircase at 10 to 100 MHz at tt, slow and fast into build/bandwidth/table.txt |
+| `make noise` | the output noise, estimated from .noise, at zero input and at 20, 100 and 200 mV peak into build/noise/table.txt (tt, or NOISE_CORNERS="tt slow fast"), in about a minute a corner |
+| `make records` | the model's records at tt, slow and fast from the model parameters of the last sign-off run into build/records/: crest-factor sweep, conformance map, frequency response, settling and AM response, and an AGC loop around the detector, in about 3 minutes on two cores |
+| `make plots` | the datasheet's conformance figures from the last sign-off run |
+| `make record_plots` | the figures of the model records and of the noise estimate |
+| `make datasheet` | the datasheet's electrical characteristics (doc/characteristics.rst) from the last sign-off run |
 
 ## Tools
 
