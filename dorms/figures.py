@@ -280,15 +280,19 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m dorms.figures {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    figures = BENCHES[argv[1]](run_folder())
+def print_figures(figures):
+    """Print each figure as 'name = value', the form the sign-off reads."""
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ValueError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m dorms.figures {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    print_figures(BENCHES[argv[1]](run_folder()))
     return 0
 
 

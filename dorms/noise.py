@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from dorms import measure
+from dorms.figures import print_figures, run_folder
 
 BOLTZMANN      = 1.380649e-23
 KELVIN         = 273.15
@@ -343,13 +344,6 @@ def run_netlist(folder):
 # Bench figures
 # --------------------------------------------------------------------------
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ValueError("SIGNOFF_DIR is not set")
-    return Path(folder)
-
-
 def logged(folder, name):
     """A figure that the deck printed as 'name = value' into run.log."""
     path = Path(folder) / "run.log"
@@ -477,10 +471,7 @@ def main(argv):
     folder = run_folder()
     figures = {"rppd_check": rppd_figures, "macro_zero": macro_zero_figures,
                "sqin": sqin_figures, "held": held_figures}[argv[1]](folder)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -51,19 +51,7 @@ module dorms_seq_reset_tb;
         endcase
     endfunction
 
-    function automatic string bit_name(input int index);
-        case (index)
-            8:       return "SEL[2]";
-            7:       return "SEL[1]";
-            6:       return "SEL[0]";
-            5:       return "CHOP";
-            4:       return "TEN";
-            3:       return "PASS[2]";
-            2:       return "PASS[1]";
-            1:       return "PASS[0]";
-            default: return "DONE";
-        endcase
-    endfunction
+    `include "dorms_seq_outputs.svh"
 
     initial begin
         test_en = {1'bx, 1'b1, 4'b0000};

@@ -169,19 +169,7 @@ module dorms_seq_tb;
     logic               checking = 1'b0;
     logic [OUTPUTS-1:0] wrong    = '0;
 
-    function automatic string bit_name(input int index);
-        case (index)
-            8:       return "SEL[2]";
-            7:       return "SEL[1]";
-            6:       return "SEL[0]";
-            5:       return "CHOP";
-            4:       return "TEN";
-            3:       return "PASS[2]";
-            2:       return "PASS[1]";
-            1:       return "PASS[0]";
-            default: return "DONE";
-        endcase
-    endfunction
+    `include "dorms_seq_outputs.svh"
 
     task automatic compare(input logic [OUTPUTS-1:0] actual, input logic [OUTPUTS-1:0] expected);
         for (int index = 0; index < OUTPUTS; index++)

@@ -13,7 +13,7 @@ esac
 work=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$work"
 
-iverilog -g2012 -Wall -s "$top" -o "$work/$top.vvp" rtl/dorms_seq.sv "rtl/tb/$top.sv"
+iverilog -g2012 -Wall -I rtl/tb -s "$top" -o "$work/$top.vvp" rtl/dorms_seq.sv "rtl/tb/$top.sv"
 vvp -n "$work/$top.vvp" | tee "$work/$top.log"
 
 # a run that stopped before its figure line is a failed simulation
