@@ -204,7 +204,7 @@ tt times and within 11 % of its -3 dB frequencies.
    * - 20 mV peak
      - 0.49 us
      - 1.18 us
-     - 374 kHz
+     - 372 kHz
    * - 50 mV peak
      - 0.35 us
      - 0.79 us
@@ -216,7 +216,7 @@ tt times and within 11 % of its -3 dB frequencies.
    * - 200 mV peak
      - 0.23 us
      - 0.49 us
-     - 906 kHz
+     - 905 kHz
 
 On the transistors (extracted core, tt, slow and fast), 20 mV peak enters a
 5 % band of its final reading from zero input within 1.4 to 3.2 us at 10 MHz
@@ -281,18 +281,21 @@ figures within 1 %.
 ---------------------
 
 A Python model (dorms/model.py) describes the detector by its equations: the
-transconductor's delivered current against frequency and Ib, its compression
-and the offset left by the servo, the stacked-pair squarer law of the EKV
-model with the replica's gate shift (which gives the moderate-inversion gain,
-the low-level correction and the 4 Ib clipping), the 8:1 ratios of the array,
-the pedestal subtraction, the floor current, the output mirror and load, the
-averaging time constant of the ISA node against Ib and the output filter. The
-model bench of the sign-off fits these parameters at each corner to block
-simulations (the squarer's DC law, the front end's AC and DC transfer, the
-array and output stage in DC and with small steps) and runs the transistors
-on the conformance staircase and at 100 mV peak and 100 MHz. The table below
-compares the two in the sign-off run named at the end of section 7, as
-conformance error in % of reading at 10 MHz, normalised at 100 mV.
+transconductor's delivered current against Ib and its roll-off with
+frequency, its compression and the offset left by the servo, the SQIN node's
+charge against the stacked-pair squarer law of the EKV model with the
+replica's gate shift (which gives the moderate-inversion gain, the low-level
+correction, the 4 Ib clipping and the node's lag at high frequency), the 8:1
+ratios of the array, the pedestal subtraction, the floor current, the output
+mirror and load, the averaging time constant of the ISA node against Ib and
+the output filter. The model bench of the sign-off fits these parameters at
+each corner to block simulations (the squarer's DC law, the front end's AC
+and DC transfer, the array and output stage in DC and with small steps) and
+runs the transistors on the conformance staircase and at 100 mV peak and
+100 MHz. The table below compares the two as conformance error in % of
+reading at 10 MHz, normalised at 100 mV. The transistor figures come from the
+sign-off run named at the end of section 7, and the model figures from the
+model bench's block runs in that run, fitted by this revision's model.
 
 .. list-table::
    :header-rows: 1
@@ -305,50 +308,48 @@ conformance error in % of reading at 10 MHz, normalised at 100 mV.
      - fast model
      - fast transistors
    * - 20 mV
-     - 0.09
+     - -0.11
      - -1.18
-     - -2.27
+     - -2.42
      - -3.42
-     - 1.09
+     - 0.85
      - -0.82
    * - 40 mV
-     - 0.34
+     - 0.28
      - -0.36
-     - -1.01
+     - -1.05
      - -1.61
-     - 1.15
+     - 1.08
      - 0.14
    * - 70 mV
-     - 0.22
+     - 0.21
      - -0.02
-     - -0.28
+     - -0.29
      - -0.48
-     - 0.55
+     - 0.53
      - 0.21
    * - 140 mV
-     - -0.28
+     - -0.27
      - -0.14
-     - 0.12
+     - 0.13
      - 0.25
-     - -0.59
+     - -0.58
      - -0.38
    * - 200 mV
-     - -0.77
+     - -0.76
      - -0.54
-     - 0.01
+     - 0.02
      - 0.17
-     - -1.43
+     - -1.42
      - -1.05
 
-At 200 mV the model agrees within 0.24 % (tt), 0.15 % (slow) and 0.38 %
-(fast) of reading, against the limit of 1.5 %, and at 20 mV within 1.27, 1.15
-and 1.91 %. At 100 MHz it does not describe the detector: it reads 100 mV
-5.4 to 7.3 % above its 10 MHz reading, where the transistors read 2.8 to
-7.0 % below. The model scales the squarer's current by the small-signal
-response of SQIN, while at 100 MHz one squarer device nearly turns off in
-every half cycle and the node's conductance collapses, which a model
-quasi-static in the carrier leaves out. Its records above 10 MHz are
-therefore shown only as the model's view.
+At 200 mV the model agrees within 0.22 % (tt), 0.14 % (slow) and 0.37 %
+(fast) of reading, against the limit of 1.5 %, and at 20 mV within 1.08, 1.00
+and 1.67 %. At 100 MHz and 100 mV peak the model reads -2.5 % (tt), -1.0 %
+(slow) and -4.0 % (fast) against its 10 MHz reading, where the transistors
+read -4.8, -2.8 and -7.0 %, so the model is 1.9 to 2.9 points optimistic
+there. At 20 mV and 100 MHz it reads -21 % (tt), against -36 % on the
+transistors, whose reading was still falling at the end of its hold.
 
 3.6 Crest factor
 ----------------
@@ -389,10 +390,10 @@ of duty D has a crest factor of sqrt(2/D).
      - -16.6 %
      -
 
-With a 100 MHz carrier the envelope can move faster, and the model (whose
-100 MHz figures are only its own view, section 3.5) gives: crest factor 3 reads
--7.7 % at 1.9 MHz, -1.2 % at 5.6 MHz and -0.4 % at 11 MHz, and crest factor 4
-reads -21 % at 1 MHz. The specification's stretch row, 5 % at crest factor 3,
+With a 100 MHz carrier the envelope can move faster, and the model (which
+at 100 MHz reads 1.9 to 2.9 points above the transistors, section 3.5) gives:
+crest factor 3 reads -6.9 % at 1.9 MHz, -1.6 % at 5.6 MHz and -1.1 % at
+11 MHz, and crest factor 4 reads -20 % at 1 MHz and -9.3 % at 2.1 MHz. The specification's stretch row, 5 % at crest factor 3,
 is judged on a 10 MHz sine in bursts of two cycles in nine (envelope
 1.11 MHz), which reads 14.0 to 14.5 % low at tt, slow and fast (model bench)
 and does not meet it. The slow and fast corners give the same sweep within
@@ -521,8 +522,8 @@ The model's records (``make records`` and ``make record_plots``, parameters
 of the same sign-off run) follow: the conformance map against level at 10,
 20, 50 and 100 MHz for each corner, the frequency response of the reading
 relative to 10 MHz, the AM response at 100 mV peak, and the crest-factor sweep
-at tt. The model's 100 MHz figures read 5 to 7 % above the transistors'
-(section 3.5), so the extracted-core curves above are the ones to use there.
+at tt. At 100 MHz the model reads a few points above the transistors (section
+3.5), so the extracted-core curves above are the ones to use there.
 
 .. image:: figures/record_conformance.png
 
@@ -600,7 +601,7 @@ crossover of about a fifth of the detector's AM -3 dB frequency (section 3.3)
 keeps 70 degrees of margin, and no loop crosses over above about 350 kHz at
 100 mV with 45 degrees. VOUT is linear in the input amplitude while the
 amplifier is linear in dB, so the loop gain is proportional to the setpoint,
-whereas the detector's AM corner rises only from 374 to 906 kHz between 20 and
+whereas the detector's AM corner rises only from 372 to 905 kHz between 20 and
 200 mV. The integrator must therefore be chosen for the highest setpoint in
 use, and the loop is slower in proportion below it. A downward step settles
 more slowly than an upward one, because its error starts at half the setpoint
@@ -641,8 +642,9 @@ The following are known and open in this revision.
   signal whose envelope moves below about 1 MHz reads the mean of its local
   RMS (section 3.3), and crest factor 3 on a 10 MHz carrier reads 14 % low with
   a 1.1 MHz envelope, against the 5 % stretch row (section 3.6).
-- The behavioural model agrees with the transistors at 10 MHz but not at
-  100 MHz (section 3.5).
+- The behavioural model agrees with the transistors within 0.4 % at 200 mV
+  and 10 MHz, but reads 1.9 to 2.9 points high at 100 mV and 100 MHz and
+  about 15 points high at 20 mV and 100 MHz (section 3.5).
 - The output noise is an estimate from .noise at a held operating point, not
   a simulation of the large-signal, clocked circuit.
 

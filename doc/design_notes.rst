@@ -401,15 +401,12 @@ the S16 drains at ISA share, and read 7.5 to 8.0. They are now the
 large-signal ratios with the replica idle, 8.29 at 3.5 uA falling to 8.00 at
 200 uA (tt).
 
-At 100 MHz the model reads 100 mV 5.4 to 7.3 % high against its 10 MHz
-reading, while the transistors read 2.8 to 7.0 % low. The model scales the
-current by V(SQIN) from the small-signal AC run, which peaks by 4 to 7 % near
-100 MHz at 28 to 141 uA. A source of M1 that looks inductive through the bias
-node V1 would explain the peaking, but that was not checked. The large-signal behaviour of SQIN, where one squarer device
-nearly turns off every half cycle and the node's conductance collapses, is
-not in a quasi-static model. The model's 100 MHz figures and records are
-therefore not used for design decisions, and the bench prints the mismatch as
-agreement_100mhz_pct.
+At 100 MHz this first model read 100 mV 5.4 to 7.3 % high against its 10 MHz
+reading, while the transistors read 2.8 to 7.0 % low. It scaled the current
+by V(SQIN) from the small-signal AC run, which peaks by 4 to 7 % near 100 MHz
+at 28 to 141 uA. A source of M1 that looks inductive through the bias node V1
+would explain the peaking, but that was not checked. Section 1.27 gives the
+fix.
 
 Two traps were met on the way. A second transconductor that shared the IBIAS
 pin with the first took half of its reference, so its short-circuit Gm read
@@ -476,3 +473,26 @@ swings break both assumptions. Each cycle is now split into steps of at most
 12.5 ns, which keeps the 63 % time within 5 % and burst readings within
 1 point of the fine integration. The crest-factor 3 figure of the model bench
 moved from 13.9 to about 14.1 % at tt.
+
+1.27 SQIN node in the model
+---------------------------
+
+The model now carries the SQIN node: C n Ut dx/dt = i - Is (F(v + x) -
+F(v - x)), with the squarer's output Is (F(v + x) + F(v - x)) averaged over a
+carrier cycle once the node has settled, and the current delivered to SQIN
+taken from the short-circuit Gm's roll-off rather than from V(SQIN). C n Ut
+comes from the node's pole at the lowest Ib of the front-end run, 3.8 uA,
+where it lies at 54 to 72 MHz. Refitted to the block runs of the CI run of
+commit 572f715, the model reads 100 mV at 100 MHz 1.0 to 4.0 % below its
+10 MHz reading, against 2.8 to 7.0 % on the transistors, and its agreement
+at 200 mV and 10 MHz is 0.14 to 0.37 %.
+
+Backward Euler solved the node first, and its own damping took 1 % of the
+amplitude at 10 MHz with an 80 MHz pole, and added 1.7 points (100 mV) to
+4.6 points (20 mV) to the 100 MHz loss at tt. The trapezoidal rule reads a small-signal pole within 1 %.
+The node was expected to lag more at large signal, as one squarer device
+turns off. In strong inversion the pair's conductance sum stays constant,
+and in moderate inversion it grows with the swing, so the lag at 50 MHz with
+an 80 MHz pole falls slightly from 0.2 Ib to 5 Ib. The 20 mV reading at
+100 MHz stays about 15 points above the transistors, whose own reading was
+still falling at the end of its hold (hf_drift).

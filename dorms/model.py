@@ -36,36 +36,13 @@ class Table:
 
 
 @dataclass
-class Surface:
-    """A quantity tabulated against frequency and Ib, interpolated in log of both."""
-    frequency: tuple
-    ib: tuple
-    value: tuple     # one row of len(ib) values for each frequency
-
-    def __post_init__(self):
-        grid = np.asarray(self.value, dtype=float)
-        if grid.shape != (len(self.frequency), len(self.ib)):
-            raise ValueError(f"surface values {grid.shape} do not match "
-                             f"{len(self.frequency)} frequencies by {len(self.ib)} Ib")
-        for axis in (self.frequency, self.ib):
-            if list(axis) != sorted(axis) or min(axis) <= 0 or len(axis) < 2:
-                raise ValueError(f"surface axis must rise and be positive: {axis}")
-
-    def __call__(self, frequency, ib):
-        grid = np.asarray(self.value, dtype=float)
-        if not self.frequency[0] <= frequency <= self.frequency[-1]:
-            raise ValueError(f"{frequency:g} Hz is outside the surface")
-        column = [np.interp(math.log(frequency), np.log(self.frequency), grid[:, index])
-                  for index in range(len(self.ib))]
-        return np.interp(np.log(ib), np.log(self.ib), column)
-
-
-@dataclass
 class Parameters:
     corner:          str
     gm_siemens:      float    # short-circuit transconductance at 10 MHz
     gm_pole_hz:      float    # short-circuit transconductance's pole
-    delivered:       Surface  # current into the squarer per input volt, against f and Ib
+    gm_response:     tuple    # (frequencies, short-circuit Gm over its 10 MHz value)
+    delivered:       Table    # current into the squarer per input volt at 10 MHz
+    sqin_charge:     float    # SQIN capacitance times n Ut, in A s
     compression:     tuple    # (differential volts, Isc / (Gm0 vd)) from the DC transfer
     offset_amps:     Table    # mean current left at SQIN by the servo
     specific:        Table    # squarer specific current Is against Ib
@@ -89,11 +66,9 @@ def load(path):
     tables = {name: Table(tuple(value["ib"]), tuple(value["value"]))
               for name, value in data.items()
               if isinstance(value, dict) and set(value) == {"ib", "value"}}
-    surface = data["delivered"]
     data.update(tables)
-    data["delivered"] = Surface(tuple(surface["frequency"]), tuple(surface["ib"]),
-                                tuple(tuple(row) for row in surface["value"]))
     data["compression"] = tuple(tuple(column) for column in data["compression"])
+    data["gm_response"] = tuple(tuple(column) for column in data["gm_response"])
     return Parameters(**data)
 
 
@@ -104,6 +79,12 @@ def load(path):
 def inversion(v):
     """EKV drain current over the specific current, from (Vp - Vs)/Ut."""
     return np.logaddexp(0.0, np.asarray(v, dtype=float) / 2) ** 2
+
+
+def inversion_slope(v):
+    """Derivative of inversion(v)."""
+    half = np.asarray(v, dtype=float) / 2
+    return np.logaddexp(0.0, half) * np.exp(-np.logaddexp(0.0, -half))
 
 
 def inversion_inverse(i):
@@ -156,15 +137,18 @@ def replica_output(ib, specific, shift):
 # --------------------------------------------------------------------------
 
 def front_end_gain(frequency, ib, parameters):
-    """Magnitude of the current reaching the squarer per input volt.
+    """Magnitude of the current delivered to SQIN per input volt.
 
-    The transconductor's output resistance takes a share of its current
-    that grows as the squarer's impedance rises at low Ib, and the SQIN node
-    adds its own roll-off (and some peaking) above 10 MHz. Both move with Ib,
-    so the surface holds them as the front-end runs measured them: the
-    current into the squarer at 10 MHz, scaled by V(SQIN) against 10 MHz.
+    At 10 MHz it is the current into the squarer, which the transconductor's
+    output resistance lowers as the squarer's impedance rises at low Ib.
+    Above that it follows the short-circuit Gm's own roll-off, and the SQIN
+    node's lag is left to the node equation of the squarer.
     """
-    return parameters.delivered(frequency, ib)
+    frequencies, ratio = parameters.gm_response
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise ValueError(f"{frequency:g} Hz is outside the transconductor's response")
+    scale = np.interp(math.log(frequency), np.log(frequencies), ratio)
+    return parameters.delivered(ib) * scale
 
 
 def compressed(volts, parameters):
@@ -178,12 +162,56 @@ def compressed(volts, parameters):
 # Averaging loop
 # --------------------------------------------------------------------------
 
-def residue(current, ib, parameters):
+NODE_CYCLES     = 2
+NODE_ITERATIONS = 3
+
+
+def node_output(current, ib, specific, charge, frequency):
+    """Main squarer output averaged over the last carrier cycle, with SQIN's lag.
+
+    current holds one cycle of the current delivered to SQIN in each row. With
+    x the move of V(SQIN) in units of n Ut from its zero-input level, the
+    stacked pair takes Is (F(v + x) - F(v - x)) and gives Is (F(v + x) +
+    F(v - x)), v = u(Ib/Is), and the node's capacitance C makes
+    C n Ut dx/dt = current - Is (F(v + x) - F(v - x)). Near zero signal this
+    is a pole at the squarer's conductance over C, and the pair's conductance
+    then moves over the cycle with the signal. A node without charge follows the
+    current at once. The cycle is repeated until the
+    node has forgotten its start, each step solved by the trapezoidal rule,
+    because backward Euler's own damping read 1 % low at 10 MHz.
+    """
+    current = np.atleast_2d(np.asarray(current, dtype=float))
+    rows, points = current.shape
+    ib = np.broadcast_to(np.asarray(ib, dtype=float), (rows,))
+    specific = np.broadcast_to(np.asarray(specific, dtype=float), (rows,))
+    if charge == 0:
+        return np.mean(squarer_output(current, ib[:, None], specific[:, None]), axis=1)
+    drive = inversion_inverse(ib / specific)
+    admittance = charge * frequency * points
+
+    def taken(x):
+        return specific * (inversion(drive + x) - inversion(drive - x))
+
+    x = np.zeros(rows)
+    net = current[:, -1] - taken(x)
+    total = np.zeros(rows)
+    for cycle in range(NODE_CYCLES):
+        for index in range(points):
+            previous, carried = x, net
+            for _ in range(NODE_ITERATIONS):
+                slope = specific * (inversion_slope(drive + x) + inversion_slope(drive - x))
+                error = admittance * (x - previous) - (current[:, index] - taken(x) + carried) / 2
+                x = x - error / (admittance + slope / 2)
+            net = current[:, index] - taken(x)
+            if cycle == NODE_CYCLES - 1:
+                total += specific * (inversion(drive + x) + inversion(drive - x))
+    return total / points
+
+
+def residue(main, ib, parameters):
     """Current left for the averaging diode: main output less the subtracted replica."""
     p = parameters
-    specific = p.specific(ib)
-    main = squarer_output(current, ib, specific)
-    replica = replica_output(ib, specific, p.replica_shift(ib))
+    replica = replica_output(ib, p.specific(ib), p.replica_shift(ib))
     return main - p.subtract_ratio(ib) * replica
 
 
@@ -198,17 +226,22 @@ def carrier_shape(carrier):
 
 
 def cycle_residue(peak_volts, frequency, ib, parameters, carrier="sine"):
-    """Residue averaged over one carrier cycle of peak_volts differential."""
-    gain = front_end_gain(frequency, ib, parameters)
-    volts = peak_volts * carrier_shape(carrier)
-    current = gain * compressed(volts, parameters) + parameters.offset_amps(ib)
-    return float(np.mean(residue(current, ib, parameters)))
+    """Residue over one carrier cycle of peak_volts differential, for arrays of peaks and Ib."""
+    p = parameters
+    ib = np.atleast_1d(np.asarray(ib, dtype=float))
+    peaks = np.broadcast_to(np.asarray(peak_volts, dtype=float), ib.shape)
+    gain = front_end_gain(frequency, ib, p)
+    volts = np.multiply.outer(peaks, carrier_shape(carrier))
+    current = gain[:, None] * compressed(volts, p) + p.offset_amps(ib)[:, None]
+    main = node_output(current, ib, p.specific(ib), p.sqin_charge, frequency)
+    return residue(main, ib, p)
 
 
 def diode_inflow(peak_volts, frequency, diode, parameters, carrier="sine"):
     ib = parameters.feedback_ratio(diode * FEEDBACK_UNITS) * diode
-    return (cycle_residue(peak_volts, frequency, ib, parameters, carrier)
-            + parameters.floor_amps(ib))
+    inflow = (cycle_residue(peak_volts, frequency, ib, parameters, carrier)
+              + parameters.floor_amps(ib))
+    return float(inflow[0]) if np.ndim(diode) == 0 else inflow
 
 
 def settled_diode(peak_volts, frequency, parameters, carrier="sine"):

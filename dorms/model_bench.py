@@ -164,20 +164,26 @@ def single_pole(ratio, low, high):
 
 
 def front_end_figures(folder, text, carried=None):
-    """Front-end tables against the Ib carried, which the squarer runs give for the same sink."""
+    """Front-end tables against the Ib carried, which the squarer runs give for the same sink.
+
+    The SQIN node's pole is read at the lowest Ib, where the squarer's
+    conductance is smallest and the pole lies well inside the AC run, as the
+    roll-off of V(SQIN) from 10 to 100 MHz beyond that of the short-circuit Gm.
+    """
     carried = carried or {ib: ib for ib in IB_GRID}
-    frequencies = None
-    rows, offsets = [], []
+    delivered, offsets = [], []
     for ib in IB_GRID:
         # wrdata of three complex vectors: (freq re im) for V(SQIN), I(VSC), I(VSQ)
         data = read_columns(folder / f"frontend_{grid_name(ib)}", 9)
-        if frequencies is None:
-            frequencies = data[:, 0][data[:, 0] >= 10e6 * (1 - 1e-9)]
-        node = np.abs(data[:, 1] + 1j * data[:, 2])
-        node_reference = np.interp(10e6, data[:, 0], node)
-        into_reference = abs(at_frequency(data, 10e6, 7))
-        rows.append(into_reference * np.interp(frequencies, data[:, 0], node) / node_reference)
+        delivered.append(abs(at_frequency(data, 10e6, 7)))
         offsets.append(echoed(text, f"offset_{grid_name(ib)}")[0])
+        if ib == IB_GRID[0]:
+            node = abs(at_frequency(data, 100e6, 1)) / abs(at_frequency(data, 10e6, 1))
+            short = abs(at_frequency(data, 100e6, 4)) / abs(at_frequency(data, 10e6, 4))
+            node_pole = single_pole(node / short, 10e6, 100e6)
+    frequencies = data[:, 0]
+    short = np.abs(data[:, 4] + 1j * data[:, 5])
+    response = short / abs(at_frequency(data, 10e6, 4))
     short10 = abs(at_frequency(data, 10e6, 4))
     short100 = abs(at_frequency(data, 100e6, 4))
 
@@ -190,13 +196,20 @@ def front_end_figures(folder, text, carried=None):
             small = slope
         volts.append(vd)
         factors.append(slope / small)
-    surface = np.array(rows).T
     axis = tuple(carried[ib] for ib in IB_GRID)
     return {"gm": short10, "gm_pole": single_pole(short100 / short10, 10e6, 100e6),
+            "gm_response": (tuple(frequencies), tuple(response)),
             "compression": (tuple(volts), tuple(factors)),
             "offset": model.Table(axis, tuple(offsets)),
-            "delivered": model.Surface(tuple(frequencies), axis,
-                                       tuple(tuple(row) for row in surface))}
+            "delivered": model.Table(axis, tuple(delivered)),
+            "node_pole": node_pole, "node_ib": axis[0]}
+
+
+def node_charge(pole, ib, specific):
+    """C n Ut of SQIN from its small-signal pole at Ib: the pair's conductance is
+    2 Is F'(v) / (n Ut), v = u(Ib/Is), so C n Ut = 2 Is F'(v) / (2 pi pole)."""
+    drive = model.inversion_inverse(ib / specific)
+    return float(2 * specific * model.inversion_slope(drive) / (2 * math.pi * pole))
 
 
 # --------------------------------------------------------------------------
@@ -277,7 +290,10 @@ def fit(folder, root):
     return model.Parameters(
         corner=os.environ.get("SIGNOFF_CORNER", "unknown"),
         gm_siemens=front["gm"], gm_pole_hz=front["gm_pole"],
-        delivered=front["delivered"], compression=front["compression"],
+        gm_response=front["gm_response"], delivered=front["delivered"],
+        sqin_charge=node_charge(front["node_pole"], front["node_ib"],
+                                float(specific(front["node_ib"]))),
+        compression=front["compression"],
         offset_amps=front["offset"], specific=specific, replica_shift=shift,
         subtract_ratio=array["subtract"],
         feedback_ratio=array["feedback"], output_ratio=array["output"],
@@ -330,8 +346,10 @@ def main():
     out["gm_ms"] = parameters.gm_siemens * 1e3
     out["gm_pole_mhz"] = parameters.gm_pole_hz / 1e6
     for ib, name in ((14e-6, "14u"), (141e-6, "141u")):
-        out[f"delivered_10mhz_{name}_ms"] = float(parameters.delivered(10e6, ib)) * 1e3
-        out[f"delivered_100mhz_{name}_ms"] = float(parameters.delivered(100e6, ib)) * 1e3
+        out[f"delivered_10mhz_{name}_ms"] = float(parameters.delivered(ib)) * 1e3
+        specific = float(parameters.specific(ib))
+        pole = node_charge(1.0, ib, specific) / parameters.sqin_charge
+        out[f"sqin_pole_{name}_mhz"] = pole / 1e6
     out["offset_na"] = float(parameters.offset_amps(70e-6)) * 1e9
     out["floor_na"] = float(parameters.floor_amps(3.5e-6)) * 1e9
     out["tau_isa_70u_us"] = float(parameters.averaging_tau(70e-6)) * 1e6

@@ -59,13 +59,13 @@ AGC_BANDS_DB      = (1.0, 0.1)
 AGC_TRACE_CYCLES  = 10
 LONGEST_STEP_S    = model.LONGEST_STEP_S
 
-LIMITATIONS = ("The model is quasi-static in the carrier: the squarer's output is averaged "
-               "over each carrier cycle, with the front end's gain at the carrier frequency "
-               "applied to the whole waveform. At 100 MHz and 100 mV peak its added error is "
-               "+5 to +7 %, where the transistors read 3 to 7 % low. At 10 MHz it agrees with the "
-               "transistors within 0.15 to 0.38 % of reading at 200 mV peak and within 1.15 to "
-               "1.91 % at 20 mV peak. Its front-end surface covers 10 MHz to 1 GHz and Ib from "
-               "3.5 to 200 uA, and each table is held at its end value beyond its Ib range.")
+LIMITATIONS = ("The model averages the squarer's output over each carrier cycle after the SQIN "
+               "node has settled to it, with the node's lag from its charge and the squarer's "
+               "conductance. At 10 MHz it agrees with the transistors within 0.14 to 0.37 % of "
+               "reading at 200 mV peak and within 1.0 to 1.7 % at 20 mV peak. At 100 MHz and "
+               "100 mV peak it reads 1.9 to 2.9 points above the transistors, and at 20 mV "
+               "about 15 points above. Its transconductor response covers 1 MHz to 1 GHz, and "
+               "each table against Ib is held at its end value beyond 3.5 to 200 uA.")
 STEPPING    = ("Transients split each carrier cycle into steps of at most "
                f"{LONGEST_STEP_S * 1e9:g} ns, each the model's own step, which keeps the 63 % "
                "time of a small step within 5 % and burst readings within 1 point of a fine "
@@ -95,13 +95,8 @@ def diode_inflow(peaks, frequency, diodes, parameters, carrier="sine"):
     """model.diode_inflow for arrays of peaks and diode currents."""
     p = parameters
     diodes = np.asarray(diodes, dtype=float)
-    peaks = np.broadcast_to(np.asarray(peaks, dtype=float), diodes.shape)
     ib = p.feedback_ratio(diodes * model.FEEDBACK_UNITS) * diodes
-    gain = model.front_end_gain(frequency, ib, p)
-    volts = np.multiply.outer(peaks, model.carrier_shape(carrier))
-    current = gain[:, None] * model.compressed(volts, p) + p.offset_amps(ib)[:, None]
-    residue = model.residue(current, ib[:, None], p)
-    return np.mean(residue, axis=1) + p.floor_amps(ib)
+    return model.cycle_residue(peaks, frequency, ib, p, carrier) + p.floor_amps(ib)
 
 
 def settled_diodes(peaks, frequency, parameters, carrier="sine"):

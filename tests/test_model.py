@@ -17,11 +17,11 @@ def flat(value):
     return model.Table(GRID, (value,) * len(GRID))
 
 
-def ideal(specific=1e-12, shift=0.0, floor=0.0, output_ratio=8.0, tau=0.2e-6):
+def ideal(specific=1e-12, shift=0.0, floor=0.0, output_ratio=8.0, tau=0.2e-6, charge=0.0):
     """A detector with a strong-inversion squarer, exact ratios and 1 mS."""
     return model.Parameters(
         corner="ideal", gm_siemens=1e-3, gm_pole_hz=1e15,
-        delivered=model.Surface((1e6, 1e9), GRID, ((1e-3,) * 4, (1e-3,) * 4)),
+        gm_response=((1e6, 1e9), (1.0, 1.0)), delivered=flat(1e-3), sqin_charge=charge,
         compression=((0.0, 1.0), (1.0, 1.0)), offset_amps=flat(0.0),
         specific=flat(specific), replica_shift=flat(shift),
         subtract_ratio=flat(1.0), feedback_ratio=flat(8.0), output_ratio=flat(output_ratio),
@@ -165,11 +165,9 @@ def test_table_refuses_a_falling_axis():
         model.Table((2e-6, 1e-6), (0.0, 1.0))
 
 
-def test_surface_refuses_a_frequency_outside():
-    surface = model.Surface((10e6, 100e6), (1e-6, 1e-5), ((1, 1), (2, 2)))
-    assert surface(10e6, 3e-6) == pytest.approx(1.0)
+def test_front_end_refuses_a_frequency_outside():
     with pytest.raises(ValueError):
-        surface(1e9, 3e-6)
+        model.front_end_gain(2e9, 10e-6, ideal())
 
 
 def test_parameters_survive_a_file(tmp_path):
@@ -226,6 +224,18 @@ def test_read_columns_refuses_a_short_file(tmp_path):
         model_bench.read_columns(path, 4)
     with pytest.raises(OSError):
         model_bench.read_columns(tmp_path / "missing", 4)
+
+
+def test_sqin_node_is_a_pole_at_small_signal():
+    # a small sine through the node's lag: the squared output falls by 1 / (1 + (f / pole)^2)
+    ib, specific = 20e-6, 5e-6
+    pole = 80e6
+    charge = model_bench.node_charge(pole, ib, specific)
+    shape = model.carrier_shape("sine")
+    current = 0.05 * ib * shape[None, :]
+    slow = model.node_output(current, ib, specific, charge, 1e6) - 2 * ib
+    fast = model.node_output(current, ib, specific, charge, pole) - 2 * ib
+    assert fast / slow == pytest.approx(0.5, rel=0.02)
 
 
 def test_square_carrier_reads_its_peak_as_rms():

@@ -55,7 +55,7 @@ done
 # --------------------------------------------------------------------------
 # Measurement
 # --------------------------------------------------------------------------
-# Each Liberty corner is timed in a session of its own, so no corner borrows
+# Each Liberty corner is timed in an openroad run of its own, so no corner borrows
 # another's clock latency.
 
 measure() {

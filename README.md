@@ -76,7 +76,7 @@ with ten mismatch seeds a corner where the row asks for them. The datasheet
 | Gm of the transconductor | 0.9 to 1.1 mS | 0.983 to 1.054 mS | slow to fast | schematic |
 | drift of a reading window at 10 MHz | at most 0.2 %/us | 0.106 %/us | fast, seed 7 | extracted core |
 | drift of a reading window at 100 MHz | at most 0.2 %/us | 2.38 %/us (missed) | fast, 20 mV | extracted core |
-| model against transistors, conformance at 10 MHz and 200 mV | at most 1.5 % | 0.38 % | fast | model |
+| model against transistors, conformance at 10 MHz and 200 mV | at most 1.5 % | 0.38 % (0.37 % with the SQIN node, same block runs) | fast | model |
 | model at crest factor 3 (stretch), 10 MHz bursts of two cycles | at most 5 % | 14.1 % (missed) | slow | model |
 | sequencer testbench failures, reset test unknown outputs | 0 | 0 and 0 | | RTL |
 | sequencer flow: route violations, worst slack slow / fast at 20 MHz | 0, at least 0 ns | 0, 0.306 / 0.100 ns | | routed layout |
@@ -98,10 +98,10 @@ it holds its limit (`make bandwidth`, extracted core, nominal): 20 mV holds to
 50 MHz at tt and slow and 30 MHz at fast, 40 mV to 50 MHz, and 100 and 200 mV
 to 100 MHz at tt and slow and 70 MHz at fast.
 
-The model bench also prints its agreement at 20 mV (1.15 to 1.91 %) and
-at 100 MHz, where the model reads 100 mV 5.4 to 7.3 % high against its 10 MHz
-reading while the transistors read 2.8 to 7.0 % low, so the model is not
-used above 10 MHz. The three planted faults of signoff/dorms.toml (floor
+The model bench also prints its agreement at 20 mV and at 100 MHz. Fitted
+by this revision's model to the block runs of the same CI run, the model
+agrees within 0.14 to 0.37 % at 200 mV and 1.0 to 1.7 % at 20 mV, and at
+100 mV and 100 MHz it reads 1.9 to 2.9 points above the transistors. The three planted faults of signoff/dorms.toml (floor
 current open, one degeneration string open, a pass bit from four decisions of
 eight) and the layout fault of signoff/dorms_avg.toml were each caught.
 
@@ -134,7 +134,7 @@ stay outside CI unless the table says otherwise.
 | `make crossings` | the block benches at the six corner crossings into build/crossings/table.txt |
 | `make bandwidth` | the 100 MHz level staircase at 10 to 100 MHz at tt, slow and fast into build/bandwidth/table.txt |
 | `make noise` | the output noise, estimated from .noise, at zero input and at 20, 100 and 200 mV peak into build/noise/table.txt (tt, or NOISE_CORNERS="tt slow fast"), in about a minute a corner |
-| `make records` | the model's records at tt, slow and fast from the model parameters of the last sign-off run into build/records/: crest-factor sweep, conformance map, frequency response, settling and AM response, and an AGC loop around the detector, in about 3 minutes on two cores |
+| `make records` | the model's records at tt, slow and fast from the model parameters of the last sign-off run into build/records/: crest-factor sweep, conformance map, frequency response, settling and AM response, and an AGC loop around the detector, in about 6 minutes on two cores |
 | `make plots` | the datasheet's conformance figures from the last sign-off run |
 | `make record_plots` | the figures of the model records and of the noise estimate |
 | `make datasheet` | the datasheet's electrical characteristics (doc/characteristics.rst) from the last sign-off run |
