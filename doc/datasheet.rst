@@ -573,7 +573,7 @@ below gives the loop at tt.
      - 6 dB step down, to 0.1 dB
    * - 20 mV peak
      - 31 kHz
-     - 84 degrees
+     - 83 degrees
      - 223 kHz
      - 17.7 us
      - 21.5 us
@@ -586,7 +586,7 @@ below gives the loop at tt.
    * - 100 mV peak
      - 149 kHz
      - 71 degrees
-     - 346 kHz
+     - 345 kHz
      - 2.7 us
      - 3.8 us
    * - 200 mV peak
