@@ -293,9 +293,8 @@ each corner to block simulations (the squarer's DC law, the front end's AC
 and DC transfer, the array and output stage in DC and with small steps) and
 runs the transistors on the conformance staircase and at 100 mV peak and
 100 MHz. The table below compares the two as conformance error in % of
-reading at 10 MHz, normalised at 100 mV. The transistor figures come from the
-sign-off run named at the end of section 7, and the model figures from the
-model bench's block runs in that run, fitted by this revision's model.
+reading at 10 MHz, normalised at 100 mV, in the sign-off run named at the end
+of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -540,14 +539,7 @@ peak near 10 MHz is the low-frequency noise at SQIN folded by the carrier.
 
 .. image:: figures/noise.png
 
-The drawn core (``make layout``) is shown below: the squarer, the averaging
-array with its capacitor, and the output mirror with its loads.
-
-.. image:: figures/layout_dorms_sq.png
-
-.. image:: figures/layout_dorms_avg.png
-
-.. image:: figures/layout_dorms_out.png
+The layout of the drawn core is shown in section 1.
 
 6. Application notes
 ====================
@@ -650,5 +642,5 @@ The following are known and open in this revision.
 
 The figures of sections 3.1, 3.5 and 5 come from ``signoff run
 signoff/dorms.toml`` as ``.ci/run`` ran it on a clean clone of commit
-572f715, and the model records of sections 3.3, 3.6 and 6.1 from ``make
+02a7df0, and the model records of sections 3.3, 3.6 and 6.1 from ``make
 records`` on the parameters of that run. Section 3.2 names its own run.

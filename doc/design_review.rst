@@ -123,7 +123,7 @@ the circuit.
      - minor
      - A pass bit needs at least five high decisions out of eight.
      - logic_bench, with 4 to 4 and 5 to 3 splits at each level (failures 0
-       in the CI run of commit 572f715). The planted fault seq_pass_four
+       in the CI run of commit 02a7df0). The planted fault seq_pass_four
        (a pass bit from four decisions) is caught by it.
    * - R9. Output copy drain voltage
      - The drain of the output copy moves with VOUT, and the IB8a drain sits
@@ -160,8 +160,8 @@ the circuit.
      - The model carries that law, and the model bench also prints its
        agreement at 20 mV, outside the locked row.
      - model (model_agreement, crest_factor_3) and its 20 mV figure. In the
-       CI run of commit 572f715 the model agrees within 0.15 to 0.38 % at
-       200 mV and 1.15 to 1.91 % at 20 mV.
+       CI run of commit 02a7df0 the model agrees within 0.14 to 0.37 % at
+       200 mV and 1.0 to 1.7 % at 20 mV.
    * - S1. Conformance at 100 MHz away from 100 mV
      - The squarer input pole moves as the square root of Ib, so a fixed zero
        cannot correct every level. No row looks at conformance at 100 MHz for

@@ -50,7 +50,7 @@ its schematic with estimated wire loads, which the table below calls the
 extracted core.
 
 The figures below come from the whole `.ci/run` on a clean clone of commit
-572f715. Its whole-macro sign-off ended SIGNOFF OPEN, with every failure
+02a7df0. Its whole-macro sign-off ended SIGNOFF OPEN, with every failure
 standing in `signoff/pending`. The worst figure is over tt, slow and fast,
 with ten mismatch seeds a corner where the row asks for them. The datasheet
 (DORMS true RMS-to-DC detector, section 3.1) gives every row.
@@ -76,7 +76,7 @@ with ten mismatch seeds a corner where the row asks for them. The datasheet
 | Gm of the transconductor | 0.9 to 1.1 mS | 0.983 to 1.054 mS | slow to fast | schematic |
 | drift of a reading window at 10 MHz | at most 0.2 %/us | 0.106 %/us | fast, seed 7 | extracted core |
 | drift of a reading window at 100 MHz | at most 0.2 %/us | 2.38 %/us (missed) | fast, 20 mV | extracted core |
-| model against transistors, conformance at 10 MHz and 200 mV | at most 1.5 % | 0.38 % (0.37 % with the SQIN node, same block runs) | fast | model |
+| model against transistors, conformance at 10 MHz and 200 mV | at most 1.5 % | 0.37 % | fast | model |
 | model at crest factor 3 (stretch), 10 MHz bursts of two cycles | at most 5 % | 14.1 % (missed) | slow | model |
 | sequencer testbench failures, reset test unknown outputs | 0 | 0 and 0 | | RTL |
 | sequencer flow: route violations, worst slack slow / fast at 20 MHz | 0, at least 0 ns | 0, 0.306 / 0.100 ns | | routed layout |
@@ -98,14 +98,13 @@ it holds its limit (`make bandwidth`, extracted core, nominal): 20 mV holds to
 50 MHz at tt and slow and 30 MHz at fast, 40 mV to 50 MHz, and 100 and 200 mV
 to 100 MHz at tt and slow and 70 MHz at fast.
 
-The model bench also prints its agreement at 20 mV and at 100 MHz. Fitted
-by this revision's model to the block runs of the same CI run, the model
-agrees within 0.14 to 0.37 % at 200 mV and 1.0 to 1.7 % at 20 mV, and at
-100 mV and 100 MHz it reads 1.9 to 2.9 points above the transistors. The three planted faults of signoff/dorms.toml (floor
+The model bench also prints its agreement at 20 mV and at 100 MHz. The
+model agrees within 0.14 to 0.37 % at 200 mV and 1.0 to 1.7 % at 20 mV, and
+at 100 mV and 100 MHz it reads 1.9 to 2.9 points above the transistors. The three planted faults of signoff/dorms.toml (floor
 current open, one degeneration string open, a pass bit from four decisions of
 eight) and the layout fault of signoff/dorms_avg.toml were each caught.
 
-The whole `.ci/run` took 1419 s on 8 cores, within the 30-minute target.
+The whole `.ci/run` took 1437 s on 8 cores, within the 30-minute target.
 Rows not met and parts not built stand in `signoff/pending`, which CI
 prints. Each bench's CPU time is noted beside it in `signoff/dorms.toml`.
 
