@@ -245,26 +245,29 @@ def diode_inflow(peak_volts, frequency, diode, parameters, carrier="sine"):
 
 
 def settled_diode(peak_volts, frequency, parameters, carrier="sine"):
-    """Diode current at which the inflow of a steady sine equals the diode's own.
+    """Diode current at which the inflow of a steady carrier equals the diode's own.
 
     The inflow falls as the diode current rises (through Ib in the divider),
-    so the balance has one root, found by bisection in log current.
+    so the balance has one root, found by bisection in log current. An array
+    of peaks gives an array of diode currents.
     """
-    low, high = math.log(1e-12), math.log(1e-2)
+    peaks = np.atleast_1d(np.asarray(peak_volts, dtype=float))
+    low = np.full(peaks.shape, math.log(1e-12))
+    high = np.full(peaks.shape, math.log(1e-2))
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
-        diode = math.exp(middle)
-        if diode_inflow(peak_volts, frequency, diode, parameters, carrier) > diode:
-            low = middle
-        else:
-            high = middle
-    return math.exp((low + high) / 2)
+        diode = np.exp(middle)
+        rising = diode_inflow(peaks, frequency, diode, parameters, carrier) > diode
+        low = np.where(rising, middle, low)
+        high = np.where(rising, high, middle)
+    diode = np.exp((low + high) / 2)
+    return float(diode[0]) if np.ndim(peak_volts) == 0 else diode
 
 
 def output_volts(diode, parameters):
-    ib = diode * FEEDBACK_UNITS
-    current = parameters.output_ratio(ib) * diode
-    return float(parameters.transimpedance(ib) * current)
+    ib = np.asarray(diode, dtype=float) * FEEDBACK_UNITS
+    volts = parameters.transimpedance(ib) * (parameters.output_ratio(ib) * np.asarray(diode))
+    return float(volts) if np.ndim(diode) == 0 else volts
 
 
 def reading(peak_volts, frequency, parameters, carrier="sine"):
@@ -289,35 +292,60 @@ def substeps_of(frequency):
     return max(1, math.ceil(1 / frequency / LONGEST_STEP_S - 1e-9))
 
 
-def envelope_response(envelope, frequency, parameters, diode=None, carrier="sine",
-                      substeps=None):
-    """VOUT at the end of each carrier cycle for peaks envelope[k] (differential volts).
+class Loop:
+    """The averaging loop and output filter of several runs, a row a run.
 
-    The averaging node relaxes towards the cycle's inflow with the
-    Ib-dependent time constant of the ISA node, and the output follows
+    Each carrier cycle is split into substeps of at most LONGEST_STEP_S, each
+    with the cycle's peak. The averaging node relaxes towards the inflow with
+    the Ib-dependent time constant of the ISA node, and the output follows
     through the output filter. The inflow falls as the diode current rises,
     so one relaxation a cycle at 10 MHz settles 15 to 34 % too fast against a
-    fine integration. Each cycle is therefore split into substeps of at most
-    LONGEST_STEP_S, each with the cycle's peak.
+    fine integration.
     """
-    p = parameters
-    substeps = substeps_of(frequency) if substeps is None else substeps
-    step = 1 / frequency / substeps
+
+    def __init__(self, diodes, frequency, parameters, carrier="sine", substeps=None):
+        self.diode = np.array(diodes, dtype=float, ndmin=1)
+        self.frequency = frequency
+        self.parameters = parameters
+        self.carrier = carrier
+        self.substeps = substeps_of(frequency) if substeps is None else substeps
+        self.step_s = 1 / frequency / self.substeps
+        self.vout = output_volts(self.diode, parameters)
+        self.output_decay = math.exp(-self.step_s / parameters.output_tau_s)
+
+    def step(self, peaks, rows=None):
+        """One carrier cycle of the first rows; returns their VOUT at its end."""
+        p = self.parameters
+        rows = len(self.diode) if rows is None else rows
+        peaks = np.broadcast_to(np.asarray(peaks, dtype=float), (rows,))
+        diode = self.diode[:rows]
+        vout = self.vout[:rows]
+        for _ in range(self.substeps):
+            inflow = diode_inflow(peaks, self.frequency, diode, p, self.carrier)
+            decay = np.exp(-self.step_s / p.averaging_tau(diode * FEEDBACK_UNITS))
+            diode = np.maximum(inflow + (diode - inflow) * decay, 1e-12)
+            settled = output_volts(diode, p)
+            vout = settled + (vout - settled) * self.output_decay
+        self.diode[:rows] = diode
+        self.vout[:rows] = vout
+        return vout.copy()
+
+
+def envelope_response(envelope, frequency, parameters, diode=None, carrier="sine",
+                      substeps=None):
+    """VOUT at the end of each carrier cycle for peaks envelope[k] (differential volts)."""
     envelope = np.asarray(envelope, dtype=float)
     if diode is None:
-        diode = settled_diode(envelope[0], frequency, p, carrier)
-    vout = output_volts(diode, p)
-    trace = np.empty(len(envelope))
-    output_decay = math.exp(-step / p.output_tau_s)
-    for index, peak in enumerate(envelope):
-        for _ in range(substeps):
-            inflow = diode_inflow(peak, frequency, diode, p, carrier)
-            ib = diode * FEEDBACK_UNITS
-            decay = math.exp(-step / float(p.averaging_tau(ib)))
-            diode = max(inflow + (diode - inflow) * decay, 1e-12)
-            vout = output_volts(diode, p) + (vout - output_volts(diode, p)) * output_decay
-        trace[index] = vout
-    return trace
+        diode = settled_diode(envelope[0], frequency, parameters, carrier)
+    loop = Loop([diode], frequency, parameters, carrier, substeps)
+    return np.array([loop.step(peak)[0] for peak in envelope])
+
+
+def burst(cycles_on, cycles_period, periods):
+    """Unit envelope of bursts of cycles_on cycles every cycles_period cycles."""
+    one = np.zeros(cycles_period)
+    one[:cycles_on] = 1.0
+    return np.tile(one, periods)
 
 
 def burst_envelope(crest_factor, cycles_on, periods):
@@ -331,9 +359,7 @@ def burst_envelope(crest_factor, cycles_on, periods):
     if abs(whole - cycles_period) > 1e-9 or whole < cycles_on:
         raise ValueError(f"crest factor {crest_factor} with {cycles_on} cycles on "
                          f"needs {cycles_period} cycles a period, not a whole number")
-    one = np.zeros(whole)
-    one[:cycles_on] = 1.0
-    return np.tile(one, periods)
+    return burst(cycles_on, whole, periods)
 
 
 def crest_factor_error(crest_factor, cycles_on, frequency, rms_volts, parameters, periods=40):
@@ -343,9 +369,9 @@ def crest_factor_error(crest_factor, cycles_on, frequency, rms_volts, parameters
     """
     envelope = burst_envelope(crest_factor, cycles_on, periods)
     peak = rms_volts * crest_factor
-    trace = envelope_response(envelope * peak, frequency, parameters,
-                              diode=settled_diode(rms_volts * math.sqrt(2), frequency, parameters))
+    start = settled_diode(rms_volts * math.sqrt(2), frequency, parameters)
+    trace = envelope_response(envelope * peak, frequency, parameters, diode=start)
     period_cycles = len(envelope) // periods
     tail = trace[(periods // 2) * period_cycles:]
-    steady = reading(rms_volts * math.sqrt(2), frequency, parameters)
+    steady = output_volts(start, parameters)
     return 100 * (float(np.mean(tail)) / steady - 1)

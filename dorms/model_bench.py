@@ -323,8 +323,8 @@ def main():
     parameters = fit(folder, root)
     model.save(parameters, folder / "parameters.json")
 
-    errors = model.conformance_errors(LEVELS_V, 10e6, parameters)
-    reference = model.reading(0.1, 10e6, parameters)
+    reference = model.reading(model.NORMALISATION_V, 10e6, parameters)
+    errors = model.conformance_errors(LEVELS_V, 10e6, parameters, reference)
     added = 100 * (model.reading(0.1, 100e6, parameters) / reference - 1)
     crest = model.crest_factor_error(CREST_FACTOR, CREST_CYCLES_ON, CREST_FREQUENCY,
                                      CREST_RMS_V, parameters)

@@ -32,8 +32,8 @@ def corners_of(data):
     return [corner for corner in CORNER_COLOURS if corner in data]
 
 
-def finish(figure, output):
-    figure.text(0.01, 0.01, MADE_BY, fontsize=6, color="0.35")
+def finish(figure, output, made_by=MADE_BY):
+    figure.text(0.01, 0.01, made_by, fontsize=6, color="0.35")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output, dpi=DPI)
     plt.close(figure)
@@ -178,11 +178,8 @@ def noise_plot(folder, output):
         axis.grid(True, which="both", linewidth=0.3)
     axes[0].set_ylabel("VOUT noise, nV/rtHz", fontsize=8)
     axes[0].legend(fontsize=7)
-    figure.text(0.01, 0.01, "made by make record_plots from build/noise (make noise), "
-                "extracted core, 10 MHz carrier", fontsize=6, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
+    finish(figure, output, "made by make record_plots from build/noise (make noise), "
+                           "extracted core, 10 MHz carrier")
 
 
 def main(argv):

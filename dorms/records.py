@@ -91,74 +91,6 @@ def load_corner(run, corner):
 # Loop stepping, one row a run
 # --------------------------------------------------------------------------
 
-def diode_inflow(peaks, frequency, diodes, parameters, carrier="sine"):
-    """model.diode_inflow for arrays of peaks and diode currents."""
-    p = parameters
-    diodes = np.asarray(diodes, dtype=float)
-    ib = p.feedback_ratio(diodes * model.FEEDBACK_UNITS) * diodes
-    return model.cycle_residue(peaks, frequency, ib, p, carrier) + p.floor_amps(ib)
-
-
-def settled_diodes(peaks, frequency, parameters, carrier="sine"):
-    """model.settled_diode for an array of steady peaks, by the same bisection."""
-    peaks = np.atleast_1d(np.asarray(peaks, dtype=float))
-    low = np.full(peaks.shape, math.log(1e-12))
-    high = np.full(peaks.shape, math.log(1e-2))
-    for _ in range(model.BISECTIONS):
-        middle = (low + high) / 2
-        diode = np.exp(middle)
-        rising = diode_inflow(peaks, frequency, diode, parameters, carrier) > diode
-        low = np.where(rising, middle, low)
-        high = np.where(rising, high, middle)
-    return np.exp((low + high) / 2)
-
-
-def output_volts(diodes, parameters):
-    return np.array([model.output_volts(diode, parameters) for diode in diodes])
-
-
-def readings(peaks, frequency, parameters, carrier="sine"):
-    return output_volts(settled_diodes(peaks, frequency, parameters, carrier), parameters)
-
-
-substeps_of = model.substeps_of
-
-
-class Detector:
-    """The averaging loop and output filter of model.envelope_response, a row a run.
-
-    Each cycle is split into substeps of at most LONGEST_STEP_S, as the model
-    does, so that the loop's relaxation follows the inflow as it falls.
-    """
-
-    def __init__(self, diodes, frequency, parameters, carrier="sine", substeps=None):
-        self.diode = np.array(diodes, dtype=float)
-        self.frequency = frequency
-        self.parameters = parameters
-        self.carrier = carrier
-        self.substeps = substeps_of(frequency) if substeps is None else substeps
-        self.step_s = 1 / frequency / self.substeps
-        self.vout = output_volts(self.diode, parameters)
-        self.output_decay = math.exp(-self.step_s / parameters.output_tau_s)
-
-    def step(self, peaks, rows=None):
-        """One carrier cycle of the first rows; returns their VOUT at its end."""
-        p = self.parameters
-        rows = len(self.diode) if rows is None else rows
-        peaks = np.asarray(peaks, dtype=float)[:rows]
-        diode = self.diode[:rows]
-        vout = self.vout[:rows]
-        for _ in range(self.substeps):
-            inflow = diode_inflow(peaks, self.frequency, diode, p, self.carrier)
-            decay = np.exp(-self.step_s / p.averaging_tau(diode * model.FEEDBACK_UNITS))
-            diode = np.maximum(inflow + (diode - inflow) * decay, 1e-12)
-            settled = output_volts(diode, p)
-            vout = settled + (vout - settled) * self.output_decay
-        self.diode[:rows] = diode
-        self.vout[:rows] = vout
-        return vout.copy()
-
-
 def envelope_runs(envelopes, frequency, parameters, diodes=None, carrier="sine",
                   substeps=None):
     """model.envelope_response of several envelopes at once, each of its own length."""
@@ -166,15 +98,15 @@ def envelope_runs(envelopes, frequency, parameters, diodes=None, carrier="sine",
     order = sorted(range(len(envelopes)), key=lambda index: -len(envelopes[index]))
     lengths = np.array([len(envelopes[index]) for index in order])
     if diodes is None:
-        diodes = settled_diodes([envelope[0] for envelope in envelopes], frequency,
-                                parameters, carrier)
+        diodes = model.settled_diode(np.array([envelope[0] for envelope in envelopes]),
+                                     frequency, parameters, carrier)
     diodes = np.broadcast_to(np.asarray(diodes, dtype=float), (len(envelopes),))
 
     # longest first, so the runs still going are always the leading rows
     peaks = np.zeros((len(order), lengths[0]))
     for row, index in enumerate(order):
         peaks[row, :lengths[row]] = envelopes[index]
-    detector = Detector(diodes[order], frequency, parameters, carrier, substeps)
+    detector = model.Loop(diodes[order], frequency, parameters, carrier, substeps)
     traces = np.empty_like(peaks)
     for cycle in range(lengths[0]):
         rows = int(np.sum(lengths > cycle))
@@ -197,12 +129,6 @@ def duty(crest_factor, carrier):
     if value > 1:
         raise ValueError(f"a gated {carrier} cannot reach crest factor {crest_factor}")
     return value
-
-
-def burst(cycles_on, cycles_period, periods):
-    one = np.zeros(cycles_period)
-    one[:cycles_on] = 1.0
-    return np.tile(one, periods)
 
 
 def burst_shapes(crest_factor, carrier, frequency, targets=ENVELOPE_HZ):
@@ -231,9 +157,9 @@ def crest_factor_errors(bursts, carrier, frequency, parameters, rms_volts=CREST_
     for crest_factor, on, period in bursts:
         warm = math.ceil(WARM_UP_S * frequency / period)
         window = max(1, math.ceil(WINDOW_S * frequency / period))
-        envelopes.append(burst(on, period, warm + window) * rms_volts * crest_factor)
+        envelopes.append(model.burst(on, period, warm + window) * rms_volts * crest_factor)
         windows.append(window * period)
-    start = settled_diodes([rms_volts * math.sqrt(2)], frequency, parameters)[0]
+    start = model.settled_diode(rms_volts * math.sqrt(2), frequency, parameters)
     steady = model.output_volts(start, parameters)
     traces = envelope_runs(envelopes, frequency, parameters, start, carrier)
     return [100 * (float(np.mean(trace[-window:])) / steady - 1)
@@ -248,9 +174,9 @@ def step_times(levels, frequency, parameters, step=STEP_SIZE, record_s=STEP_RECO
     """63 % time and time into SETTLE_BAND of the final reading after a step of levels by step."""
     levels = np.asarray(levels, dtype=float)
     cycles = round(record_s * frequency)
-    start = settled_diodes(levels, frequency, parameters)
-    initial = output_volts(start, parameters)
-    final = readings(levels * (1 + step), frequency, parameters)
+    start = model.settled_diode(levels, frequency, parameters)
+    initial = model.output_volts(start, parameters)
+    final = model.reading(levels * (1 + step), frequency, parameters)
     traces = envelope_runs([np.full(cycles, level * (1 + step)) for level in levels],
                            frequency, parameters, start)
 
@@ -361,12 +287,12 @@ def agc_steps(levels, steps_db, frequency, parameters, integrator_s, record_s=AG
     level with Vc at AGC_CONTROL_V, and its input steps by steps_db at 0.
     """
     levels = np.asarray(levels, dtype=float)
-    start = settled_diodes(levels, frequency, parameters)
-    setpoints = output_volts(start, parameters)
+    start = model.settled_diode(levels, frequency, parameters)
+    setpoints = model.output_volts(start, parameters)
     source = (levels / 10 ** (agc_gain_db(AGC_CONTROL_V) / 20)
               * 10 ** (np.asarray(steps_db, dtype=float) / 20))
     control = np.full(len(levels), AGC_CONTROL_V)
-    detector = Detector(start, frequency, parameters)
+    detector = model.Loop(start, frequency, parameters)
 
     cycles = round(record_s * frequency)
     errors = np.empty((len(levels), cycles))
@@ -606,7 +532,7 @@ def agc_record(run, corners):
                  for corner in dict.fromkeys(["tt", *corners])}
     middle = AGC_LEVELS_V.index(0.1)
     integrator = integrator_time(transfers["tt"][middle],
-                                 readings([0.1], IF_FREQUENCY, load_corner(run, "tt"))[0])
+                                 model.reading(0.1, IF_FREQUENCY, load_corner(run, "tt")))
     lines = [paragraph(
         f"AGC loop around the detector at 10 MHz: a dB-linear amplifier of {AGC_GAIN_DB:g} dB "
         f"- {AGC_SLOPE_DB_V:g} dB/V x Vc ahead of it, and an integrator Vc' = (VOUT - Vset) / "

@@ -32,10 +32,10 @@ def sharp(tau):
 def test_batched_loop_is_the_model():
     parameters = ideal(specific=20e-6, shift=0.05, floor=30e-9)
     peaks, diodes = np.array([0.03, 0.2]), np.array([2e-6, 9e-6])
-    inflow = records.diode_inflow(peaks, 10e6, diodes, parameters)
+    inflow = model.diode_inflow(peaks, 10e6, diodes, parameters)
     assert inflow == pytest.approx([model.diode_inflow(peak, 10e6, diode, parameters)
                                     for peak, diode in zip(peaks, diodes)], rel=1e-12)
-    settled = records.settled_diodes(peaks, 10e6, parameters, "square")
+    settled = model.settled_diode(peaks, 10e6, parameters, "square")
     assert settled == pytest.approx([model.settled_diode(peak, 10e6, parameters, "square")
                                      for peak in peaks], rel=1e-12)
 
@@ -76,15 +76,15 @@ def test_step_rises_with_the_closed_loop_time_constant():
 
 
 def test_substeps_follow_a_fine_integration():
-    # one step a cycle, as the model takes it, is a third fast at 3 cycles a time constant
+    # one step a cycle is a third fast at 3 cycles a time constant
     parameters = ideal(tau=0.5e-6)
     envelope = np.concatenate([np.full(10, 0.1), np.full(30, 0.2), np.full(30, 0.05)])
-    start = records.settled_diodes([0.1], 10e6, parameters)
+    start = model.settled_diode(np.array([0.1]), 10e6, parameters)
     fine, auto, single = (records.envelope_runs([envelope], 10e6, parameters, start,
                                                 substeps=count)[0] for count in (40, None, 1))
     assert np.max(np.abs(auto / fine - 1)) < 0.025
     assert np.max(np.abs(single / fine - 1)) > 0.1
-    assert records.substeps_of(10e6) == 8 and records.substeps_of(100e6) == 1
+    assert model.substeps_of(10e6) == 8 and model.substeps_of(100e6) == 1
 
 
 def test_am_response_falls_3_db_at_its_pole(monkeypatch):
