@@ -104,7 +104,7 @@ at 100 mV and 100 MHz it reads 1.9 to 2.9 points above the transistors. The thre
 current open, one degeneration string open, a pass bit from four decisions of
 eight) and the layout fault of signoff/dorms_avg.toml were each caught.
 
-The whole `.ci/run` took 1437 s on 8 cores, within the 30-minute target.
+The whole `.ci/run` took 1437 s on 8 cores, within the 30-minute target. A clean-clone run of commit a86ac81, which gave the same figures, took 1313 s.
 Rows not met and parts not built stand in `signoff/pending`, which CI
 prints. Each bench's CPU time is noted beside it in `signoff/dorms.toml`.
 
