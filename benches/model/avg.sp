@@ -7,6 +7,8 @@ DORMS model bench: averaging array, floor and output stage
 VDDA  VDDA  0     {vdd}
 IREF  VDDA  IBIAS 10u
 RREF  VDDA  IBIAS 100meg
+XNB1  IBIAS IBIAS 0     0     sg13_hv_nmos w=5u l=2u
+XNB2  IBIAS IBIAS 0     0     sg13_hv_nmos w=5u l=2u
 
 * squarer side, main output 2 Ib plus the diode's share, replica 2 Ib
 * With rep = 0 the replica is idle, so S16 takes nothing and the diode
