@@ -10,23 +10,33 @@ VDDA  VDDA  0     {vdd}
 IREF  VDDA  IBIAS 10u
 RREF  VDDA  IBIAS 100meg
 
-* IF drive through 50 ohm, DC offset set by VOS
+* IF drive through 50 ohm, DC offset and its step set by VOS
+* The step of vstep starts at tstep with a 20 ns edge and acts in the transient only.
+.param vstep = 0.2m tstep = 20u
 VIP   SP    0     dc {vcm}
-VOS   SPO   SP    dc 0
+VOS   SPO   SP    dc 0 pwl(0 0 {tstep} 0 {tstep+20n} {vstep})
 VIN   SN    0     dc {vcm}
 RSP   SPO   INP   50
 RSN   SN    INN   50
 
-* transconductor and servo sum at SQIN, current into the squarer sensed
-* VINJ sits in series with the servo's pin, the high-impedance side, and the loop gain is read across
-* it. The loop is not opened at MID, because the servo's tail copies Ib from MID and an injection
-* there would move the tail as well.
+* transconductor, servo and squarer as at the top level
+* The loop is cut at the servo's output port, a cascoded current output, and
+* VT in series with it and IT into SQIN give the voltage and current
+* injections of Middlebrook's combined method. A cut at the servo's SQIN pin
+* would not do, because that pin is its sense input too, and at zero input
+* SQIN's impedance is comparable with the pin's. VGO carries the
+* transconductor's current and VSQ the current into the squarer.
 XGM   INP   INN   GMO   IBIAS VDDA  0     dorms_gm
-VGO   GMO   SUM   0
-XSV   SVP   SQR   MID   IBIAS VDDA  0     dorms_servo
-VINJ  SVP   SUM   dc 0  ac 1
-VSQ   SUM   SQIN  0
-XSQ   SQIN  ISA   V1    MID   REP   SQR   IBIAS VDDA  0     dorms_sq
+VGO   GMO   SQIN  0
+XSV   SQIN  SQR   SVO   MID   IBIAS VDDA  0     dorms_servo
+VT    SQIN  SVO   dc 0  ac 0
+IT    0     SQIN  dc 0  ac 0
+VSQ   SQIN  SQINS 0
+XSQ   SQINS ISA   V1    MID   REP   SQR   IBIAS VDDA  0     dorms_sq
+
+* M1 n-well estimates of the top level
+CWSQ  SQINS 0     29f
+CWSR  SQR   0     29f
 
 * squarer bias sunk at V1, 70 uA from 14 units unless changed below
 .param ibw = 70u ibl = 2u
@@ -72,7 +82,7 @@ set num_threads=1
 
 * operating point with the servo closed
 op
-let servo_ua = (i(VSQ) - i(VGO))*1e6
+let servo_ua = -i(VT)*1e6
 print servo_ua v(SQIN) v(MID) v(xsv.vc) v(xsv.dn) v(xsv.ts)
 
 * residual and range against an offset injected at the input
@@ -91,57 +101,71 @@ if range_neg < range_pos
   let range_ua = range_neg
 end
 print residual_ua residual_10ua_ua range_pos range_neg range_ua
-alter VOS dc = 0
+destroy all
 
-* loop gain across the injection, T = -v(SUM)/v(SVP)
-* Ib of 70 uA (100 mV peak) first, then zero input, 20 mV and 200 mV peak.
-save v(SUM) v(SVP) i(VIB)
-foreach level 1 2 3 4
-  if $level = 2
+* loop gain injections
+* Ib of 70 uA (100 mV peak), then zero input, 20 mV and 200 mV peak. Each
+* level writes the voltage injection's ratio from one run and the current
+* injection's from a second. dorms/servo_loop.py combines them.
+foreach level 100 0 20 200
+  if $level = 100
+    alterparam ibw = 70u
+    alterparam ibl = 2u
+  end
+  if $level = 0
     alterparam ibw = 0.5u
     alterparam ibl = 10u
-    reset
   end
-  if $level = 3
+  if $level = 20
     alterparam ibw = 14u
     alterparam ibl = 2u
-    reset
   end
-  if $level = 4
+  if $level = 200
     alterparam ibw = 141u
     alterparam ibl = 2u
-    reset
   end
+  reset
   op
   let ib = i(VIB)*1e6
-  set ib_$level = $&ib
+  let head = (@n.xsv.xmb.nsg13_hv_nmos[vds] - @n.xsv.xmb.nsg13_hv_nmos[vdss])*1e3
+  set ib_{$level} = $&ib
+  set head_{$level} = $&head
+  alter @VT[acmag] = 1
+  alter @IT[acmag] = 0
   ac dec 40 10 100meg
-  let t = -v(SUM)/v(SVP)
-  let tmag = db(t)
-  let tph = 180/pi*cph(t)
-  let ugf_hz = 0
-  let ph_ugf = 0
-  meas ac ugf_hz when tmag=0
-  meas ac ph_ugf find tph when tmag=0
-  meas ac t_dc_db find tmag at=10
-  let ugf_khz = ugf_hz/1e3
-  let pm = 180 + ph_ugf
-  set ugf_$level = $&ugf_khz
-  set pm_$level = $&pm
+  let tv = -v(SVO)/v(SQIN)
+  wrdata servo_tv_{$level}.txt tv
+  alter @VT[acmag] = 0
+  alter @IT[acmag] = 1
+  ac dec 40 10 100meg
+  let ti = i(VT)/(1 - i(VT))
+  wrdata servo_ti_{$level}.txt ti
   destroy all
 end
-echo "ib_ua = $ib_1"
-echo "ugf_khz = $ugf_1"
-echo "phase_margin_deg = $pm_1"
-echo "ib_zero_ua = $ib_2"
-echo "ugf_zero_khz = $ugf_2"
-echo "phase_margin_zero_deg = $pm_2"
-echo "ib_20mv_ua = $ib_3"
-echo "ugf_20mv_khz = $ugf_3"
-echo "phase_margin_20mv_deg = $pm_3"
-echo "ib_200mv_ua = $ib_4"
-echo "ugf_200mv_khz = $ugf_4"
-echo "phase_margin_200mv_deg = $pm_4"
+echo "ib_ua = $ib_100"
+echo "ib_zero_ua = $ib_0"
+echo "ib_20mv_ua = $ib_20"
+echo "ib_200mv_ua = $ib_200"
 
+* OTA output headroom, VDS of XMB over its saturation voltage
+echo "ota_headroom_mv = $head_100"
+echo "ota_headroom_zero_mv = $head_0"
+echo "ota_headroom_20mv_mv = $head_20"
+echo "ota_headroom_200mv_mv = $head_200"
+
+* small step at zero input
+* The loop starts from its operating point and is read for tstep before the
+* step, then the servo's output gives the step response and the drift of the
+* windows before and after it. The step moves the servo's output by about 2 %
+* of its standing current, so reltol is tightened to keep the integration
+* error well below the overshoot being read.
+alterparam ibw = 0.5u
+alterparam ibl = 10u
+reset
+save i(VT)
+option reltol = 1e-5
+tran 20n 100u 0 20n
+let iout = -i(VT)
+wrdata servo_step.txt iout
 .endc
 .end

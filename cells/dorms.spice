@@ -6,8 +6,18 @@
 
 * signal path
 XGM    INP INN SQIN IBIAS VDDA VSS                     dorms_gm
-XSERVO SQIN SQR MID IBIAS VDDA VSS                     dorms_servo
+XSERVO SQIN SQR SQIN MID IBIAS VDDA VSS                dorms_servo
 XSQ    SQIN ISA V1 MID REP SQR IBIAS VDDA VSS          dorms_sq
+
+* M1 n-wells on SQIN and SQR
+* Neither the transistor model nor the extraction carries the n-well of M1
+* and M1R, each tied to its input node. Each drawn well has two parts, in
+* all 144.7 um2 and 73.7 um of perimeter, about 47 fF at 0 V (0.07 fF/um2
+* and 0.5 fF/um). At the 2.2 V reverse bias of the input nodes that falls
+* to about 29 fF, added here as estimates.
+CWSQ   SQIN VSS 29f
+CWSR   SQR  VSS 29f
+
 XAVG   ISA REP V1 IBO VSS                              dorms_avg
 XFLOOR ISA IBIAS VDDA VSS                              dorms_floor
 XOUT   IBO VOUT VTAP VREP VREPTAP VDDA VSS             dorms_out

@@ -1,12 +1,12 @@
 * ==========================================================================
 * dorms_servo.spice  offset servo, gm-C integrator into SQIN
 * ==========================================================================
-.subckt dorms_servo SQIN REF MID IBIAS VDDA VSS
+.subckt dorms_servo SQIN REF OUT MID IBIAS VDDA VSS
 
 * tail from a copy of Ib
 * The squarer's conductance at SQIN follows Ib, so the tail does too. The loop gain then stays
 * within a small range from zero input to 200 mV instead of following 1/g(SQIN).
-XMI   TD    MID   VDDA VDDA sg13_hv_pmos w=5u   l=1u         ; Ib/8, density of the bias pair's M6
+XMI   TD    MID   VDDA VDDA sg13_hv_pmos w=5u   l=1u         ; Ib/12, density of the bias pair's M6
 XMTD  TD    TD    VSS  VSS  sg13_hv_nmos w=4u   l=8u         ; tail diode
 XMT   TS    TD    VSS  VSS  sg13_hv_nmos w=4u   l=8u         ; tail, 1:1 with XMTD
 
@@ -46,13 +46,15 @@ XMLB  VC    DN    VDDA VDDA sg13_hv_pmos w=8u   l=10u        ; as XMLA
 XCI   VDDA  VC    cap_cmim w=36u l=36u                       ; about 2 pF, crossover 90 to 105 kHz from 20 to 200 mV
 
 * output source and sink
-XMO   SQIN  VC    VDDA VDDA sg13_hv_pmos w=2u   l=0.5u       ; narrow for SQIN, 25 uA at the centre of the range
+* OUT is wired to SQIN at the top level. It is a port of its own, so the loop can be cut at the
+* output alone.
+XMO   OUT   VC    VDDA VDDA sg13_hv_pmos w=2u   l=0.5u       ; narrow for SQIN, 25 uA at the centre of the range
 XMS1  SK    IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; 5 bias units sink 25 uA, the centre of the range
 XMS2  SK    IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u
 XMS3  SK    IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u
 XMS4  SK    IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u
 XMS5  SK    IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u
-XMSC  SQIN  VBC   SK   VSS  sg13_hv_nmos w=3u   l=0.5u       ; cascode keeps the sink off SQIN
+XMSC  OUT   VBC   SK   VSS  sg13_hv_nmos w=3u   l=0.5u       ; cascode keeps the sink off SQIN
 
 * sink cascode bias
 XMBN  VBP   IBIAS VSS  VSS  sg13_hv_nmos w=5u   l=2u         ; bias unit, 5 uA

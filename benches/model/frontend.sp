@@ -18,7 +18,7 @@ RSN   SN    INN   50
 
 * transconductor and servo sum at SQIN, current into the squarer sensed
 XGM   INP   INN   SUM   IBIAS VDDA  0     dorms_gm
-XSV   SUM   SQR   MID   IBIAS VDDA  0     dorms_servo
+XSV   SUM   SQR   SUM   MID   IBIAS VDDA  0     dorms_servo
 VSQ   SUM   SQIN  0
 XSQ   SQIN  ISA   V1    MID   REP   SQR   IBIAS VDDA  0     dorms_sq
 

@@ -14,7 +14,7 @@ RREF  VDDA  IBIAS 1g
 
 * analog core without the test source and comparator
 XGM   INP   INN   SQIN  IBIAS VDDA  0     dorms_gm
-XSV   SQIN  SQR   MID   IBIAS VDDA  0     dorms_servo
+XSV   SQIN  SQR   SQIN  MID   IBIAS VDDA  0     dorms_servo
 XSQ   SQIN  ISA   V1    MID   REP   SQR   IBIAS VDDA  0     dorms_sq
 XAVG  ISA   REP   V1    IBA   0     dorms_avg
 XFL   ISA   IBIAS VDDA  0     dorms_floor

@@ -14,7 +14,7 @@ RREF  VDDA  IBIAS 1g
 
 * signal path up to the squarer
 XGM   INP   INN   SQIN  IBIAS VDDA  0     dorms_gm
-XSV   SQIN  SQR   MID   IBIAS VDDA  0     dorms_servo
+XSV   SQIN  SQR   SQIN  MID   IBIAS VDDA  0     dorms_servo
 XSQ   SQIN  ISA   V1    MID   REP   SQR   IBIAS VDDA  0     dorms_sq
 
 * noise input, a current into SQIN as the transconductor gives
