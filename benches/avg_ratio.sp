@@ -21,8 +21,8 @@ XLP1C ibol ibol g1   g1   sg13_hv_pmos w=112u l=2.8u ng=8
 
 * bias pair M4 over M6, as in dorms_sq
 VPB   v1   v1l  0
-XLM6  mid  mid  vdda vdda sg13_hv_pmos w=40u l=1u ng=4
-XLM4  v1l  v1l  mid  mid  sg13_hv_pmos w=40u l=1u ng=4
+XLM6  mid  mid  vdda vdda sg13_hv_pmos w=60u l=1u ng=6
+XLM4  v1l  v1l  mid  mid  sg13_hv_pmos w=60u l=1u ng=6
 
 XDUT  isa rep v1 ibo 0 dorms_avg
 

@@ -1,6 +1,6 @@
-DORMS squarer bench: pedestal error, DC law and SQIN pole
+DORMS squarer bench: pedestal error, DC law and SQIN node
 * ==========================================================================
-* sq.sp  squarer pedestal, law and input pole
+* sq.sp  squarer pedestal, law and input node
 * ==========================================================================
 
 * supplies and bias
@@ -21,6 +21,10 @@ XNB8  V1   NREF 0 0 sg13_hv_nmos w=10u l=4u m=8
 IIN  0 SQIN dc {iin} ac 1
 RIN  SQIN 0 1g
 
+* M1 n-well estimates of the top level
+CWSQ SQIN 0 29f
+CWSR SQR  0 29f
+
 * outputs into array-like diodes, probed
 VPA  ISA  ISAD 0
 VPR  REP  REPD 0
@@ -30,6 +34,7 @@ XNR  REPD REPD 0 0 sg13_hv_nmos w=10u l=4u m=16
 XDUT SQIN ISA V1 MID REP SQR IBIAS VDDA 0 dorms_sq
 
 .control
+set num_threads=1
 * replica excess over the main pedestal at zero input, positive by design
 set lowest = 100
 set highest = -100
@@ -66,6 +71,15 @@ foreach ib 14u 28u 70u 141u
   let law = 100*(($ipos + ineg)/2/ideal - 1)
   echo "law_error_$ib = $&law"
 end
+
+* SQIN capacitance at Ib = 14 uA, from its admittance at 100 MHz
+alterparam ib = 14u
+alterparam iin = 0
+reset
+ac lin 1 100meg 100meg
+let cin = imag(1/v(sqin)) / (2*pi*100e6)
+let input_cap_14ua_ff = cin * 1e15
+echo "input_cap_14ua_ff = $&input_cap_14ua_ff"
 
 * SQIN pole at Ib = 70 uA
 alterparam ib = 70u

@@ -30,4 +30,14 @@ XPC2  V1   NCP   VDDA VDDA sg13_hv_pmos w=2u   l=2u        ; 1.25 uA into V1
 XNC2  V1R  IBIAS VSS  VSS  sg13_hv_nmos w=1.25u l=2u       ; 1.25 uA out of V1R, so the bias pair sees none
 XPC3  SQR  NCP   VDDA VDDA sg13_hv_pmos w=2u   l=2u        ; 1.25 uA into SQR
 XNC3  G2R  IBIAS VSS  VSS  sg13_hv_nmos w=1.25u l=2u       ; 1.25 uA out of G2R, so the replica sees none
+
+* end dummies of the drawn rows, every terminal on its supply
+XDUM1 VDDA  VDDA  VDDA VDDA sg13_hv_pmos w=10u  l=1u         ; west end, M2 M3 M6 row
+XDUM2 VDDA  VDDA  VDDA VDDA sg13_hv_pmos w=10u  l=1u         ; east end, M2 M3 M6 row
+XDUM3 VDDA  VDDA  VDDA VDDA sg13_hv_pmos w=10u  l=1u         ; west end, M1 M4 row
+XDUM4 VDDA  VDDA  VDDA VDDA sg13_hv_pmos w=10u  l=1u         ; east end, M1 M4 row
+XDUM5 VDDA  VDDA  VDDA VDDA sg13_hv_pmos w=2u   l=2u         ; west end, correction PMOS row
+XDUM6 VDDA  VDDA  VDDA VDDA sg13_hv_pmos w=2u   l=2u         ; east end, correction PMOS row
+XDUM7 VSS   VSS   VSS  VSS  sg13_hv_nmos w=1.25u l=2u        ; west end, correction NMOS row
+XDUM8 VSS   VSS   VSS  VSS  sg13_hv_nmos w=1.25u l=2u        ; east end, correction NMOS row
 .ends dorms_sq

@@ -39,7 +39,7 @@ STRAP = 0.36       # poly gate strap height
 # --------------------------------------------------------------------------
 
 def sizes(spice_path):
-    """Device name -> {w, l, ng, nets} from a cell's SPICE file."""
+    """Device name -> {model, w, l, ng, nets} from a cell's SPICE file."""
     found = {}
     for line in open(spice_path):
         line = line.split(";")[0].strip()
@@ -48,7 +48,8 @@ def sizes(spice_path):
         words = line.split()
         params = dict(re.findall(r"(\w+)=([\w.]+)", line))
         nets = [word for word in words[1:] if "=" not in word][:-1]
-        found[words[0]] = {"nets": nets, "w": params.get("w"), "l": params.get("l"),
+        found[words[0]] = {"nets": nets, "model": words[len(nets) + 1],
+                           "w": params.get("w"), "l": params.get("l"),
                            "ng": int(params.get("ng", 1))}
     return found
 
