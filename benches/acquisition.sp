@@ -1,6 +1,6 @@
 * DORMS acquisition of 20 mV peak from the zero-input floor
 * ==========================================================================
-* acquisition.sp  20 mV from zero input at 10 and 100 MHz
+* acquisition.sp  20 mV from zero input at 10 MHz
 * ==========================================================================
 
 .include cells/dorms.spice
@@ -13,7 +13,7 @@ RREF  VDDA  IBIAS 1g
 
 * The operating point holds the loop at its floor. The input starts at
 * 0.5 us and the final reading is the last microsecond of the record. The
-* 100 MHz run takes 0.25 ns steps, as the hf bench does.
+* 100 MHz acquisition is the first step of the hf bench's staircase.
 .param amp=0.02 freq=10meg tstart=0.5u step=0 tstep=0
 .include benches/common/sine.inc
 .include benches/common/detector.inc
@@ -24,14 +24,9 @@ RREF  VDDA  IBIAS 1g
 .options klu
 
 .control
+set num_threads=1
 save v(vout)
 tran 2n 12u 0 2n
 wrdata acquisition_10mhz.txt v(vout)
-destroy all
-
-alterparam freq = 100meg
-reset
-tran 0.25n 12u 0 0.25n
-wrdata acquisition_100mhz.txt v(vout)
 .endc
 .end

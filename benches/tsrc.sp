@@ -35,12 +35,52 @@ XLS2  ls2  sel2 sel2b vddd vdda 0 dorms_ls
 XLSC  lch  chop chopb vddd vdda 0 dorms_ls
 XLST  lten ten  tenb  vddd vdda 0 dorms_ls
 
-* squarer input stand-in, 1 kohm to the zero-input SQIN voltage
-VPSQ  sqin sqload 0
-RSQ   sqload sqbias 1k
-VSQ   sqbias 0 {vdd-1.2}
-VMID  middrv 0 {vdd-1.2}
-RMID  middrv mid 100
+* SQIN as at the top level: transconductor at its input common mode, servo
+* and squarer, with the squarer's Ib held at 70 uA by 14 bias units on V1
+VCM   cm   0     1.5
+RSP   cm   inp   50
+RSN   cm   inn   50
+IREF  vdda ibias 10u
+RREF  vdda ibias 1g
+XGM   inp  inn   gmo   ibias vdda 0 dorms_gm
+VGO   gmo  sqin  0
+XSV   sqin sqr   sqin  mid   ibias vdda 0 dorms_servo
+XSQ   sqin isa   v1    mid   rep   sqr   ibias vdda 0 dorms_sq
+CWSQ  sqin 0     29f
+CWSR  sqr  0     29f
+XMIB  v1   ibias 0     0     sg13_hv_nmos w=70u l=2u
+XDA1  isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA2  isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA3  isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA4  isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA5  isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA6  isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA7  isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA8  isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA9  isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA10 isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA11 isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA12 isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA13 isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA14 isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA15 isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDA16 isa  isa   0     0     sg13_hv_nmos w=10u l=2u
+XDR1  rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR2  rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR3  rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR4  rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR5  rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR6  rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR7  rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR8  rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR9  rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR10 rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR11 rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR12 rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR13 rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR14 rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR15 rep  rep   0     0     sg13_hv_nmos w=10u l=2u
+XDR16 rep  rep   0     0     sg13_hv_nmos w=10u l=2u
 
 * replica load, 9 units
 VPREP vrep r0 0
@@ -59,7 +99,8 @@ VMASK mask 0 pulse(0 1 80n 0.1n 0.1n 69.8n 100n)
 RMASK mask 0 1Meg
 
 * block under test
-XDUT  itest ith sel0 sel0b sel1 sel1b sel2 sel2b chop chopb ten tenb sqin mid vrep vdda 0 dorms_tsrc
+VPSQ  tsq  sqin  0
+XDUT  itest ith sel0 sel0b sel1 sel1b sel2 sel2b chop chopb ten tenb tsq mid vrep vdda 0 dorms_tsrc
 
 .control
 set num_threads=1

@@ -19,11 +19,15 @@ STEP_BAND_PCT         = 0.5
 ACQUISITION_BAND_PCT  = 5.0
 
 # Staircases as (level in mV peak, end of its hold in s), in the order the
-# decks apply them. Each reading is the last WINDOW of its hold.
+# decks apply them. Each reading is the last WINDOW of its hold. The hf
+# staircase climbs from zero input, its first level starting at HF_INPUT,
+# while the bandwidth deck still falls from a 100 mV start.
 CONFORMANCE_STAIRCASE = ((20, 8e-6), (40, 11e-6), (70, 13.5e-6),
                          (100, 15.5e-6), (140, 17.5e-6), (200, 19.5e-6))
 HF_REFERENCE_END      = 5e-6
-HF_STAIRCASE          = ((100, 5e-6), (40, 9e-6), (20, 14e-6), (200, 17e-6))
+HF_INPUT              = 0.5e-6
+HF_STAIRCASE          = ((20, 15.5e-6), (40, 19.5e-6), (100, 22.5e-6), (200, 24.5e-6))
+BANDWIDTH_STAIRCASE   = ((100, 5e-6), (40, 9e-6), (20, 14e-6), (200, 17e-6))
 
 # single-window benches: end of the record, and input or step times
 RIPPLE_END            = 5e-6
@@ -50,10 +54,10 @@ def read_output(folder, name, extra=()):
     return time, signals
 
 
-def reading(time, vout, frequency, end):
-    """Mean and drift of VOUT over the WINDOW that ends at end."""
-    start = end - WINDOW
-    return (measure.mean(time, vout, frequency, start, end),
+def reading(time, vout, frequency, end, window=WINDOW):
+    """Mean and drift of VOUT over the window that ends at end."""
+    start = end - window
+    return (measure.window_mean(time, vout, frequency, start, end),
             measure.drift_pct_per_us(time, vout, frequency, start, end))
 
 
@@ -78,10 +82,10 @@ def staircase_readings(time, vout, frequency, staircase):
     return readings, drifts
 
 
-def hf_staircase(time, vout, frequency):
+def hf_staircase(time, vout, frequency, staircase=HF_STAIRCASE):
     """Reading and drift of each level of the 100 MHz staircase, keyed by level."""
-    values, drifts = staircase_readings(time, vout, frequency, HF_STAIRCASE)
-    levels = [level for level, _ in HF_STAIRCASE]
+    values, drifts = staircase_readings(time, vout, frequency, staircase)
+    levels = [level for level, _ in staircase]
     if sorted(levels) != sorted(HF_LEVELS_MV):
         raise ValueError(f"staircase levels {levels} differ from {HF_LEVELS_MV}")
     return dict(zip(levels, values)), dict(zip(levels, drifts))
@@ -96,6 +100,36 @@ def errors_against(readings, reference):
             raise ValueError(f"bad reading {value} at {level} mV")
     return {level: 100 * (value / level) / (reference / 100) - 100
             for level, value in readings.items()}
+
+
+def acquire_time(time, vout, frequency, input_start, final_end, final):
+    """Time from input_start until the period-averaged VOUT stays in the band of final.
+
+    The record is cut at final_end, where the next level starts.
+    """
+    keep = time <= final_end * (1 + 1e-9)
+    smooth_time, smooth = centred_average(time[keep], vout[keep], frequency)
+    return measure.settle_time(smooth_time, smooth, final, ACQUISITION_BAND_PCT, input_start)
+
+
+def acquisition_figures(time, vout, frequency, input_start, final_end, name):
+    """Final reading, zero-input floor and acquisition time of one 20 mV step.
+
+    An input not acquired leaves its time unprinted, so its row fails as not
+    measured while the other figures are still judged.
+    """
+    final, drift = reading(time, vout, frequency, final_end)
+    figures = {f"final_{name}_mv": final * 1e3,
+               f"floor_{name}_mv": measure.window_mean(time, vout, frequency, 0.0,
+                                                       input_start) * 1e3}
+    try:
+        settle = acquire_time(time, vout, frequency, input_start, final_end, final)
+    except ValueError as error:
+        print(f"20 mV at {name} not acquired by {final_end * 1e6:g} us: {error}",
+              file=sys.stderr)
+    else:
+        figures[f"acquire_{name}_us"] = settle * 1e6
+    return figures, drift
 
 
 def read_frequency(folder):
@@ -128,6 +162,11 @@ def conformance(folder):
     gain = measure.gain_error_pct(readings[100], 100)
     figures["gain_signed_pct"] = gain
     figures["gain_error_pct"] = abs(gain)
+
+    # ripple at full scale from the same waveform, so the seeds cost nothing more
+    end = dict(CONFORMANCE_STAIRCASE)[200]
+    figures["ripple_200_pct"] = measure.ripple_pct(time, signals["vout"], IF_FREQUENCY,
+                                                   end - WINDOW, end)
     figures.update(drift_figures({level: drift for level, drift in zip(levels, drifts)}))
     return figures
 
@@ -137,13 +176,22 @@ def hf(folder):
     reference, reference_drift = reading(time, signals["vout"], IF_FREQUENCY, HF_REFERENCE_END)
 
     time, signals = read_output(folder, "hf_100meg.txt")
-    readings, drifts = hf_staircase(time, signals["vout"], HF_FREQUENCY)
+    vout = signals["vout"]
+    readings, drifts = hf_staircase(time, vout, HF_FREQUENCY)
 
     errors = errors_against(readings, reference)
     figures = {f"law_error_100mhz_{level}_pct": errors[level] for level in HF_LEVELS_MV}
     figures["added_error_pct"] = abs(errors[100])
     figures["error_100mhz_40_200_pct"] = abs(measure.worst_abs(errors, (40, 100, 200)))
     figures["error_100mhz_20_pct"] = abs(errors[20])
+
+    # the 20 mV step from zero input is the 100 MHz acquisition
+    first, end = HF_STAIRCASE[0]
+    if first != 20:
+        raise ValueError(f"the staircase starts at {first} mV, not 20 mV")
+    acquisition, _ = acquisition_figures(time, vout, HF_FREQUENCY, HF_INPUT, end, "100mhz")
+    figures.update(acquisition)
+
     named = {"10mhz_100": reference_drift}
     named.update({f"100mhz_{level}": drift for level, drift in drifts.items()})
     figures.update(drift_figures(named))
@@ -153,7 +201,7 @@ def hf(folder):
 def bandwidth(folder):
     frequency = read_frequency(folder)
     time, signals = read_output(folder, "bandwidth.txt")
-    readings, drifts = hf_staircase(time, signals["vout"], frequency)
+    readings, drifts = hf_staircase(time, signals["vout"], frequency, BANDWIDTH_STAIRCASE)
 
     figures = {"frequency_mhz": frequency / 1e6}
     figures.update({f"reading_{level}_mv": 1e3 * readings[level] for level in HF_LEVELS_MV})
@@ -198,7 +246,7 @@ def supply(folder):
     time, signals = read_output(folder, "supply.txt", ["idda", "iddd"])
     current = signals["idda"] + signals["iddd"]
     start = SUPPLY_END - WINDOW
-    figures = {"idd_ma": measure.mean(time, current, IF_FREQUENCY, start, SUPPLY_END) * 1e3}
+    figures = {"idd_ma": measure.window_mean(time, current, IF_FREQUENCY, start, SUPPLY_END) * 1e3}
     figures.update(drift_figures({"200": reading(time, signals["vout"], IF_FREQUENCY, SUPPLY_END)[1]}))
     return figures
 
@@ -230,28 +278,10 @@ def whole_rms(folder):
 
 
 def acquisition(folder):
-    figures = {}
-    drifts = {}
-    for name, frequency in (("10mhz", IF_FREQUENCY), ("100mhz", HF_FREQUENCY)):
-        time, signals = read_output(folder, f"acquisition_{name}.txt")
-        vout = signals["vout"]
-        final, drifts[name] = reading(time, vout, frequency, ACQUISITION_END)
-        smooth_time, smooth = centred_average(time, vout, frequency)
-        figures[f"final_{name}_mv"] = final * 1e3
-        figures[f"floor_{name}_mv"] = measure.mean(time, vout, frequency, 0.0,
-                                                   ACQUISITION_INPUT) * 1e3
-
-        # An input not acquired leaves its time unprinted, so its row fails as not measured
-        # while the other half is still judged.
-        try:
-            settle = measure.settle_time(smooth_time, smooth, final, ACQUISITION_BAND_PCT,
-                                         ACQUISITION_INPUT)
-        except ValueError as error:
-            print(f"20 mV at {name} not acquired by the end of the record "
-                  f"(VOUT {1e3 * smooth[-1]:.3g} mV): {error}", file=sys.stderr)
-            continue
-        figures[f"acquire_{name}_us"] = settle * 1e6
-    figures.update(drift_figures(drifts))
+    time, signals = read_output(folder, "acquisition_10mhz.txt")
+    figures, drift = acquisition_figures(time, signals["vout"], IF_FREQUENCY, ACQUISITION_INPUT,
+                                         ACQUISITION_END, "10mhz")
+    figures.update(drift_figures({"10mhz": drift}))
     return figures
 
 

@@ -151,21 +151,59 @@ def period_means(time, value, frequency, start, stop=None):
     return centres, means
 
 
-def drift_pct_per_us(time, value, frequency, start, stop=None):
-    """Slope of the period means over the window, in % of their mean per us.
+def period_smoothed(time, value, frequency, start, stop=None):
+    """One-period moving average inside the window, at the centre of each average.
 
-    A straight line is fitted by least squares through the mean of each
-    whole period, so a steady ripple at a harmonic of frequency drops out.
+    Returns the centres, the averages and the number of whole periods.
     """
-    centres, means = period_means(time, value, frequency, start, stop)
-    if means.size < MIN_DRIFT_PERIODS:
+    grid, samples = whole_periods(time, value, frequency, start, stop)
+    step = grid[1] - grid[0]
+    per_period = round(1.0 / (frequency * step))
+    averaged = np.convolve(samples, np.ones(per_period) / per_period, mode="valid")
+    centres = grid[:averaged.size] + 0.5 * (per_period - 1) * step
+    return centres, averaged, grid.size // per_period
+
+
+def taper(count):
+    """Blackman weights that sum to one, none of them zero."""
+    if count < 1:
+        raise ValueError("no samples to weight")
+    weights = np.blackman(count + 2)[1:-1]
+    return weights / weights.sum()
+
+
+def window_mean(time, value, frequency, start, stop=None):
+    """Mean over whole periods, tapered against a ripple at an unrelated frequency.
+
+    The one-period moving average drops every harmonic of frequency, and the
+    Blackman weights across the window keep at most 0.1 % of a ripple above
+    4/T (T the window). A plain mean keeps up to 1/(pi f T) of it, 4 % at
+    8 MHz in 1 us. A level or a straight ramp reads as its plain mean.
+    """
+    _, averaged, _ = period_smoothed(time, value, frequency, start, stop)
+    return float(np.sum(taper(averaged.size) * averaged))
+
+
+def drift_pct_per_us(time, value, frequency, start, stop=None):
+    """Slope across the window, in % of its tapered mean per us.
+
+    A straight line is fitted by least squares, with the weights of
+    window_mean, through the one-period moving average. A ripple at a
+    harmonic of frequency drops out, and an unrelated one of 2 % p-p from
+    8 MHz up moves the slope by under 0.01 %/us. A fit with even weights
+    would read it as up to 0.24 %/us in a 1 us window.
+    """
+    centres, averaged, count = period_smoothed(time, value, frequency, start, stop)
+    if count < MIN_DRIFT_PERIODS:
         raise ValueError(
-            f"{means.size} whole periods in the window, at least "
+            f"{count} whole periods in the window, at least "
             f"{MIN_DRIFT_PERIODS} needed for a drift")
-    level = float(np.mean(means))
+    weights = taper(averaged.size)
+    level = float(np.sum(weights * averaged))
     if level <= 0:
         raise ValueError(f"mean {level} is not positive")
-    slope = np.polyfit(centres - centres.mean(), means, 1)[0]
+    offset = centres - np.sum(weights * centres)
+    slope = np.sum(weights * offset * (averaged - level)) / np.sum(weights * offset ** 2)
     return float(100.0 * slope / level * 1e-6)
 
 

@@ -28,10 +28,10 @@ def with_ripple(time, vout, ripple=0.0, frequency=figures.IF_FREQUENCY):
     return vout * (1 + ripple * np.sin(2 * math.pi * 2 * frequency * time))
 
 
-def staircase(time, steps, tau=0.1e-6, drift_pct_us=0.0):
+def staircase(time, steps, tau=0.1e-6, drift_pct_us=0.0, initial=0.0):
     """Levels in V held until each end, each approached with time constant tau."""
     vout = np.zeros_like(time)
-    previous, begin = 0.0, 0.0
+    previous, begin = initial, 0.0
     for value, end in steps:
         span = (time >= begin) & (time <= end + 1e-15)
         settle = 1 - np.exp(-(time[span] - begin) / tau)
@@ -87,6 +87,19 @@ def test_conformance_unsettled_level_shows_in_drift(tmp_path):
     assert figures.conformance(tmp_path)["drift_pct_us"] > 0.2
 
 
+def test_conformance_ripple_of_the_200_mv_hold(tmp_path):
+    # 1 % p-p on every hold but the last, 3 % p-p on the 200 mV hold
+    steps = [(GAIN * level, end) for level, end in figures.CONFORMANCE_STAIRCASE]
+    time = time_axis(figures.CONFORMANCE_STAIRCASE[-1][1])
+    vout = staircase(time, steps)
+    last = time > figures.CONFORMANCE_STAIRCASE[-2][1]
+    vout = np.where(last, with_ripple(time, vout, 0.015), with_ripple(time, vout, 0.005))
+    write_trace(tmp_path / "conformance.txt", time, vout)
+    result = figures.conformance(tmp_path)
+    assert result["ripple_200_pct"] == pytest.approx(3.0, rel=0.01)
+    assert result["law_error_200_pct"] == pytest.approx(0.0, abs=0.01)
+
+
 def test_conformance_short_record_fails(tmp_path):
     time = time_axis(figures.CONFORMANCE_STAIRCASE[-1][1] - 2e-6)
     write_trace(tmp_path / "conformance.txt", time, np.full_like(time, 0.5))
@@ -94,28 +107,92 @@ def test_conformance_short_record_fails(tmp_path):
         figures.conformance(tmp_path)
 
 
-def test_hf_against_the_reference(tmp_path):
+def hf_traces(folder, loss, tau=0.1e-6):
     reference = GAIN * 100
     time = time_axis(figures.HF_REFERENCE_END)
-    write_trace(tmp_path / "hf_10meg.txt", time, with_ripple(time, np.full_like(time, reference)))
+    vout = with_ripple(time, np.full_like(time, reference), 0.005)
+    write_trace(folder / "hf_10meg.txt", time, vout)
 
-    loss = {20: -0.30, 40: -0.06, 100: -0.02, 200: -0.01}
-    steps = [(GAIN * level * (1 + loss[level]), end) for level, end in figures.HF_STAIRCASE]
+    steps = [(2e-4, figures.HF_INPUT)]
+    steps += [(GAIN * level * (1 + loss[level]), end) for level, end in figures.HF_STAIRCASE]
     time = time_axis(figures.HF_STAIRCASE[-1][1], figures.HF_FREQUENCY, 20)
-    write_trace(tmp_path / "hf_100meg.txt", time, staircase(time, steps))
+    vout = with_ripple(time, staircase(time, steps, tau, initial=2e-4), 0.005, figures.HF_FREQUENCY)
+    write_trace(folder / "hf_100meg.txt", time, vout)
 
+
+HF_LOSS = {20: -0.30, 40: -0.06, 100: -0.02, 200: -0.01}
+
+
+def test_hf_against_the_reference(tmp_path):
+    hf_traces(tmp_path, HF_LOSS)
     result = figures.hf(tmp_path)
     assert result["added_error_pct"] == pytest.approx(2.0, abs=0.01)
     assert result["law_error_100mhz_20_pct"] == pytest.approx(-30.0, abs=0.01)
+    assert result["law_error_100mhz_200_pct"] == pytest.approx(-1.0, abs=0.01)
     assert result["error_100mhz_20_pct"] == pytest.approx(30.0, abs=0.01)
     assert result["error_100mhz_40_200_pct"] == pytest.approx(6.0, abs=0.01)
+    assert result["final_100mhz_mv"] == pytest.approx(1e3 * GAIN * 20 * 0.7, rel=1e-4)
+    assert result["floor_100mhz_mv"] == pytest.approx(0.2, rel=0.01)
     assert result["drift_pct_us"] < 0.01
+
+
+def test_hf_acquisition_of_the_first_step(tmp_path):
+    # 20 mV climbs from 0.2 mV with tau, then the staircase rises on
+    tau = 1.5e-6
+    hf_traces(tmp_path, HF_LOSS, tau=tau)
+    result = figures.hf(tmp_path)
+    end = figures.HF_STAIRCASE[0][1]
+    level = GAIN * 20 * 0.7
+    final = 2e-4 + (level - 2e-4) * (1 - math.exp(-(end - 0.5e-6 - figures.HF_INPUT) / tau))
+    expected = -tau * math.log((level - 0.95 * final) / (level - 2e-4))
+    assert result["acquire_100mhz_us"] == pytest.approx(expected * 1e6, rel=0.02)
+    assert 3 < result["acquire_100mhz_us"] < 6
+
+
+def test_hf_not_acquired_leaves_its_time_out(tmp_path):
+    hf_traces(tmp_path, HF_LOSS)
+    time, signals = figures.read_output(tmp_path, "hf_100meg.txt")
+    vout = signals["vout"]
+    first = time <= figures.HF_STAIRCASE[0][1]
+    vout[first] = 2e-4 + GAIN * 20 * np.exp((time[first] - figures.HF_STAIRCASE[0][1]) / 0.5e-6)
+    write_trace(tmp_path / "hf_100meg.txt", time, vout)
+    result = figures.hf(tmp_path)
+    assert "acquire_100mhz_us" not in result
+    assert result["drift_100mhz_20_pct_us"] > 0.2
+    assert result["drift_pct_us"] > 0.2
+
+
+@pytest.mark.parametrize("level", [20, 200])
+def test_hf_unsettled_level_shows_in_its_drift(tmp_path, level):
+    hf_traces(tmp_path, HF_LOSS)
+    time, signals = figures.read_output(tmp_path, "hf_100meg.txt")
+    ends = dict(figures.HF_STAIRCASE)
+    window = (time > ends[level] - 1e-6) & (time <= ends[level])
+    vout = signals["vout"]
+    vout[window] *= 1 - 0.004e6 * (time[window] - ends[level])
+    write_trace(tmp_path / "hf_100meg.txt", time, vout)
+    result = figures.hf(tmp_path)
+    assert result[f"drift_100mhz_{level}_pct_us"] == pytest.approx(-0.4, abs=0.01)
+    assert result["drift_pct_us"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_hf_missing_or_short_record_fails(tmp_path):
+    hf_traces(tmp_path, HF_LOSS)
+    time, signals = figures.read_output(tmp_path, "hf_100meg.txt")
+    keep = time <= figures.HF_STAIRCASE[-1][1] - 0.5e-6
+    write_trace(tmp_path / "hf_100meg.txt", time[keep], signals["vout"][keep])
+    with pytest.raises(ValueError):
+        figures.hf(tmp_path)
+    (tmp_path / "hf_100meg.txt").unlink()
+    with pytest.raises(ValueError):
+        figures.hf(tmp_path)
 
 
 def bandwidth_trace(folder, frequency, loss=None, stop=None):
     loss = loss or {}
-    steps = [(GAIN * level * (1 + loss.get(level, 0.0)), end) for level, end in figures.HF_STAIRCASE]
-    time = time_axis(stop or figures.HF_STAIRCASE[-1][1], frequency, 40)
+    steps = [(GAIN * level * (1 + loss.get(level, 0.0)), end)
+             for level, end in figures.BANDWIDTH_STAIRCASE]
+    time = time_axis(stop or figures.BANDWIDTH_STAIRCASE[-1][1], frequency, 40)
     folder.mkdir()
     write_trace(folder / "bandwidth.txt", time, with_ripple(time, staircase(time, steps), 0.005, frequency))
     (folder / "frequency.txt").write_text(f"{frequency:.6E}\n")
@@ -139,7 +216,7 @@ def test_bandwidth_losses_against_the_reference(tmp_path):
 
 
 def test_bandwidth_short_record_fails(tmp_path):
-    bandwidth_trace(tmp_path / "70meg", 70e6, stop=figures.HF_STAIRCASE[-1][1] - 2e-6)
+    bandwidth_trace(tmp_path / "70meg", 70e6, stop=figures.BANDWIDTH_STAIRCASE[-1][1] - 2e-6)
     with pytest.raises(ValueError):
         figures.bandwidth(tmp_path / "70meg")
 
@@ -152,7 +229,7 @@ def test_bandwidth_without_its_frequency_fails(tmp_path):
 
 
 # --------------------------------------------------------------------------
-# Ripple, supply and trip
+# Fold
 # --------------------------------------------------------------------------
 
 def test_ripple_of_a_known_second_harmonic(tmp_path):
@@ -241,51 +318,48 @@ def test_startup_counts_from_ninety_percent(tmp_path):
     assert result["drift_pct_us"] < 1e-3
 
 
-def acquisition_trace(tau, rate):
-    time = time_axis(figures.ACQUISITION_END, rate, 20)
+def acquisition_trace(tau):
+    time = time_axis(figures.ACQUISITION_END)
     after = np.clip(time - figures.ACQUISITION_INPUT, 0, None)
     return time, 2e-4 + 0.1 * (1 - np.exp(-after / tau))
 
 
 def entry_time_us(tau):
     # the final reading is the mean of the last window, and the band is 5% of it
-    time, vout = acquisition_trace(tau, figures.IF_FREQUENCY)
+    time, vout = acquisition_trace(tau)
     final = vout[time >= figures.ACQUISITION_END - figures.WINDOW].mean()
     return -tau * math.log((2e-4 + 0.1 - 0.95 * final) / 0.1) * 1e6
 
 
-@pytest.mark.parametrize("slow", ["10mhz", "100mhz"])
-def test_acquisition_times(tmp_path, slow):
-    taus = {"10mhz": 0.5e-6, "100mhz": 0.5e-6}
-    taus[slow] = 1.6e-6
-    for name, rate in (("10mhz", figures.IF_FREQUENCY), ("100mhz", figures.HF_FREQUENCY)):
-        time, vout = acquisition_trace(taus[name], rate)
-        write_trace(tmp_path / f"acquisition_{name}.txt", time, with_ripple(time, vout, 0.002, rate))
+@pytest.mark.parametrize("tau", [0.5e-6, 1.6e-6])
+def test_acquisition_time(tmp_path, tau):
+    time, vout = acquisition_trace(tau)
+    write_trace(tmp_path / "acquisition_10mhz.txt", time, with_ripple(time, vout, 0.002))
     result = figures.acquisition(tmp_path)
-    for name in ("10mhz", "100mhz"):
-        assert result[f"acquire_{name}_us"] == pytest.approx(entry_time_us(taus[name]), rel=0.02)
-    assert result[f"acquire_{slow}_us"] > 4
+    assert result["acquire_10mhz_us"] == pytest.approx(entry_time_us(tau), rel=0.02)
     assert result["floor_10mhz_mv"] == pytest.approx(0.2, rel=0.01)
+    centre = figures.ACQUISITION_END - 0.5 * figures.WINDOW - figures.ACQUISITION_INPUT
+    assert result["final_10mhz_mv"] == pytest.approx(0.2 + 100 * (1 - math.exp(-centre / tau)),
+                                                     rel=1e-4)
     assert result["drift_pct_us"] < 0.2
+    assert "acquire_100mhz_us" not in result
 
 
 def test_acquisition_not_acquired_leaves_its_time_out(tmp_path):
-    time, vout = acquisition_trace(0.5e-6, figures.IF_FREQUENCY)
-    write_trace(tmp_path / "acquisition_10mhz.txt", time, vout)
-
     # still leaving the floor at the end of the record
-    time = time_axis(figures.ACQUISITION_END, figures.HF_FREQUENCY, 20)
-    vout = 2e-4 + 0.02 * np.exp((time - figures.ACQUISITION_END) / 0.5e-6)
-    write_trace(tmp_path / "acquisition_100mhz.txt", time, vout)
-    result = figures.acquisition(tmp_path)
-    assert result["acquire_10mhz_us"] == pytest.approx(entry_time_us(0.5e-6), rel=0.02)
-    assert "acquire_100mhz_us" not in result
-    assert result["drift_100mhz_pct_us"] > 0.2
-
-
-def test_acquisition_missing_run_fails(tmp_path):
     time = time_axis(figures.ACQUISITION_END)
-    write_trace(tmp_path / "acquisition_10mhz.txt", time, np.full_like(time, 0.1))
+    vout = 2e-4 + 0.02 * np.exp((time - figures.ACQUISITION_END) / 0.5e-6)
+    write_trace(tmp_path / "acquisition_10mhz.txt", time, vout)
+    result = figures.acquisition(tmp_path)
+    assert "acquire_10mhz_us" not in result
+    assert result["drift_10mhz_pct_us"] > 0.2
+    assert result["drift_pct_us"] > 0.2
+
+
+def test_acquisition_missing_or_garbled_run_fails(tmp_path):
+    with pytest.raises(ValueError):
+        figures.acquisition(tmp_path)
+    (tmp_path / "acquisition_10mhz.txt").write_text(" 0.0 1.0 \n 1e-9 VOUT \n")
     with pytest.raises(ValueError):
         figures.acquisition(tmp_path)
 

@@ -359,6 +359,75 @@ def test_drift_needs_periods_and_a_positive_level():
         measure.drift_pct_per_us(time[::-1], value, FREQUENCY, START)
 
 
+def with_beat(time, value, beat, phase=0.3):
+    """value with 2 % p-p at a frequency unrelated to FREQUENCY."""
+    return value * (1 + 0.01 * np.sin(2 * math.pi * beat * time + phase))
+
+
+BEATS = [(8e6, 0.0), (9.7e6, 1.1), (12.3e6, 2.0), (14.1e6, 4.0), (16e6, 5.5)]
+
+
+@pytest.mark.parametrize("beat, phase", BEATS)
+@pytest.mark.parametrize("frequency", [10e6, 100e6])
+def test_window_mean_ignores_a_beat_ripple(beat, phase, frequency):
+    time = np.linspace(0.0, 1.5e-6, round(1.5e-6 * frequency) * 40 + 1)
+    level = 0.5 + 0.05 * np.sin(2 * math.pi * 2 * frequency * time)
+    value = with_beat(time, level, beat, phase)
+    assert measure.window_mean(time, value, frequency, 0.5e-6, 1.5e-6) == \
+        pytest.approx(0.5, abs=0.5 * 5e-5)
+
+
+def test_plain_mean_keeps_part_of_a_beat_ripple():
+    # the worst phase of 8.5 MHz in 1 us leaves 1/(8.5 pi) of the amplitude
+    time = np.linspace(0.0, 1e-6, 4001)
+    value = with_beat(time, np.full_like(time, 0.5), 8.5e6, 0.0)
+    plain = measure.mean(time, value, FREQUENCY, 0.0, 1e-6)
+    assert plain - 0.5 == pytest.approx(0.5 * 0.01 / (8.5 * math.pi), rel=0.01)
+    assert abs(measure.window_mean(time, value, FREQUENCY, 0.0, 1e-6) - 0.5) < 0.5 * 5e-5
+
+
+def test_window_mean_of_a_ramp_is_its_centre():
+    time = uniform_time(periods=12)
+    value = 0.5 + 1e5 * time + sine(time, 0.05)
+    assert measure.window_mean(time, value, FREQUENCY, 2 * PERIOD, 12 * PERIOD) == \
+        pytest.approx(0.5 + 1e5 * 7 * PERIOD, rel=1e-4)
+
+
+@pytest.mark.parametrize("beat, phase", BEATS)
+@pytest.mark.parametrize("frequency", [10e6, 100e6])
+def test_drift_ignores_a_beat_ripple(beat, phase, frequency):
+    time = np.linspace(0.0, 1.5e-6, round(1.5e-6 * frequency) * 40 + 1)
+    flat = with_beat(time, np.full_like(time, 0.5), beat, phase)
+    assert abs(measure.drift_pct_per_us(time, flat, frequency, 0.5e-6, 1.5e-6)) < 0.01
+
+    # 0.3 %/us is still caught, with its sign
+    for slope in (0.3, -0.3):
+        ramp = 0.5 * (1 + slope / 100 * (time - 1e-6) * 1e6)
+        value = with_beat(time, ramp, beat, phase)
+        assert measure.drift_pct_per_us(time, value, frequency, 0.5e-6, 1.5e-6) == \
+            pytest.approx(slope, abs=0.01)
+
+
+def test_even_weights_would_read_a_beat_ripple_as_drift():
+    # the reason for the tapered fit: even weights through the period means
+    time = np.linspace(0.0, 1e-6, 4001)
+    value = with_beat(time, np.full_like(time, 0.5), 8.2e6, 0.0)
+    centres, means = measure.period_means(time, value, 100e6, 0.0, 1e-6)
+    even = 100 * np.polyfit(centres, means, 1)[0] / means.mean() * 1e-6
+    assert abs(even) > 0.1
+    assert abs(measure.drift_pct_per_us(time, value, 100e6, 0.0, 1e-6)) < 0.01
+
+
+def test_taper():
+    weights = measure.taper(9)
+    assert weights.sum() == pytest.approx(1.0)
+    assert np.all(weights > 0)
+    assert np.allclose(weights, weights[::-1])
+    assert weights.argmax() == 4
+    with pytest.raises(ValueError):
+        measure.taper(0)
+
+
 def test_largest_magnitude_both_orders():
     assert measure.largest_magnitude([0.1, -0.3]) == -0.3
     assert measure.largest_magnitude([-0.3, 0.1]) == -0.3
