@@ -2,7 +2,7 @@
 # route.tcl  routing and antenna violations of the final layout
 # ==========================================================================
 
-foreach name {SEQ_ODB SEQ_DRC_REPORT SEQ_FIGURES} {
+foreach name {SEQ_ODB SEQ_DRC_REPORT SEQ_FIGURE SEQ_FIGURES} {
   if { ![info exists ::env($name)] } {
     error "route.tcl: $name is not set"
   }
@@ -43,5 +43,5 @@ if { ![string is integer -strict $antennas] } {
 }
 
 set figures [open $::env(SEQ_FIGURES) w]
-puts $figures "route_violations = [expr {$markers + $antennas}]"
+puts $figures "$::env(SEQ_FIGURE) = [expr {$markers + $antennas}]"
 close $figures

@@ -53,6 +53,21 @@ for file in 6_final.odb 6_final.spef 6_final.gds; do
 done
 
 # --------------------------------------------------------------------------
+# Kit DRC
+# --------------------------------------------------------------------------
+# Fillers go in after detailed routing, so the router's markers cannot cover
+# them. The kit's KLayout decks check the final GDS as it is written.
+
+rm -rf "$out/drc"
+if ! python3 "$here/drc.py" "$results/6_final.gds" dorms_seq "$out/drc" \
+       > "$out/drc.log" 2>&1; then
+  tail -n 20 "$out/drc.log" >&2
+  fail "the kit's DRC did not finish, its log is $out/drc.log"
+fi
+grep -Eqx "drc_violations = [0-9]+" "$out/drc/drc_violations.txt" \
+  || fail "drc.py wrote no drc_violations figure"
+
+# --------------------------------------------------------------------------
 # Measurement
 # --------------------------------------------------------------------------
 # Each Liberty corner is timed in an openroad run of its own, so no corner borrows
@@ -60,6 +75,7 @@ done
 
 measure() {
   local script=$1 name=$2
+  rm -f "$out/$name.txt"
   if ! openroad -no_init -exit -threads 2 "$here/$script" > "$out/$name.log" 2>&1; then
     tail -n 20 "$out/$name.log" >&2
     fail "$script failed for $name, its log is $out/$name.log"
@@ -72,8 +88,8 @@ export SEQ_ODB=$results/6_final.odb
 export SEQ_SPEF=$results/6_final.spef
 export SEQ_SDC=$here/constraint.sdc
 
-SEQ_DRC_REPORT=$reports/5_route_drc.rpt SEQ_FIGURES=$out/route_violations.txt \
-  measure route.tcl route_violations
+SEQ_DRC_REPORT=$reports/5_route_drc.rpt SEQ_FIGURE=router_violations \
+  SEQ_FIGURES=$out/router_violations.txt measure route.tcl router_violations
 
 SEQ_LIBERTY=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib SEQ_FIGURE=slack_slow_ns \
   SEQ_FIGURES=$out/slack_slow_ns.txt SEQ_REPORT=$out/timing_slow.rpt \
@@ -83,4 +99,12 @@ SEQ_LIBERTY=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib SEQ_FIGURE=slack_fa
   SEQ_FIGURES=$out/slack_fast_ns.txt SEQ_REPORT=$out/timing_fast.rpt \
   measure slack.tcl slack_fast_ns
 
-cat "$out/route_violations.txt" "$out/slack_slow_ns.txt" "$out/slack_fast_ns.txt"
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+
+router=$(sed -n 's/^router_violations = //p' "$out/router_violations.txt")
+drc=$(sed -n 's/^drc_violations = //p' "$out/drc/drc_violations.txt")
+
+echo "route_violations = $((router + drc))"
+cat "$out/drc/drc_violations.txt" "$out/slack_slow_ns.txt" "$out/slack_fast_ns.txt"
