@@ -79,7 +79,7 @@ def test_three_sigma_row_spans_its_corner():
 
 
 def test_not_measured_row_is_dashed():
-    line = row(table(), "drift of VOUT across the window of each final acquisition")
+    line = row(table(), "drift of VOUT across the window of the final 10 MHz acquisition")
     assert line[2:11] == [DASH] * 9
     assert line[-1] == "not measured"
 

@@ -12,6 +12,6 @@
 | worst setup or hold slack at the slow Liberty corner, 5% derate | at least 0 | 0.306 | ns | tt | 0.306 | 0.306 | met |
 | worst setup or hold slack at the fast Liberty corner, 5% derate | at least 0 | 0.1 | ns | tt | 0.1 | 0.1 | met |
 | drift of VOUT across the transistor readings that the model is compared with | at most 0.2 | 0.0301 | %/us | fast | 0.00876 | 0.0301 | met |
-| drift of VOUT across the window of each final acquisition reading | at most 0.2 |  | %/us |  |  |  | not measured |
+| drift of VOUT across the window of the final 10 MHz acquisition reading; the 100 MHz one is in hf_drift | at most 0.2 |  | %/us |  |  |  | not measured |
 | level shifter delay into 50 fF | at most 5 | 2.3612 | ns | slow | 1.931 | 2.3612 | met on the schematic |
 | test level error, worst of 25, 50 and 100 uA | at most 1 | 0.89753 | % | tt, 3sigma of 10 samples | -0.065498 | 0.89753 | met on the schematic |
