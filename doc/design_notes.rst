@@ -92,6 +92,7 @@ signal current. The first conformance run read -97 % at 20 mV on two fast
 seeds for that reason. The conformance and hf benches now start each level
 from 100 mV and step to it at 1 us, so they judge the law and not the
 acquisition. The acquisition time itself is open (see the pending list).
+(Superseded for the hf bench, which now climbs from zero input, note 1.31.)
 
 1.9 Operating point at slow with mismatch
 -----------------------------------------
@@ -205,6 +206,7 @@ reported no trip. The test now looks for the preset alone.
 1.16 CI time
 ------------
 
+(Superseded by its own last paragraph and by the wall time in the README.)
 The whole CI run on a clean clone took 3661 s on 8 cores, against 1800 s.
 Single runs at the fast corner on the extracted core, with five others
 sharing the machine, took 940 s for whole_test, 480 s for hf, 360 s for
@@ -261,7 +263,10 @@ slow). Shortening the PMOS mirror to 8u/4u had left the margin at 29.9
 degrees. The pair is now 16u/40u, the same 640 um², so its offset is
 unchanged, and the zero lies near 340 kHz. The servo bench now reads at least
 58.5 degrees at zero input and 72.6 degrees at 20 mV, 70 uA and 200 mV at
-every corner, with a smaller residual and a wider range. The shorter pair has
+every corner, with a smaller residual and a wider range. (Superseded: the
+zero-input figure came from a voltage injection at a port that is both the
+servo's sense input and its output, and note 1.33 gives the loop gain by
+Middlebrook's method.) The shorter pair has
 a lower gate-source voltage, which raises the floor of VC. At fast with zero
 input, where SQIN sits 0.37 V below VDDA and XMO is in triode, the servo
 leaves 184 nA into the squarer instead of 125 nA. VOUT at zero input then
@@ -273,7 +278,8 @@ reads 1.26 mV at fast (zero_input bench), inside its 0.1 to 5 mV row.
 ``make crossings`` ran the short benches and the conformance staircase once,
 without mismatch, at the six crossings of the plan, on the cells of the
 commit that shortened the servo's input pair (extracted core, 867 s). The
-table below gives the figures that come nearest their rows.
+table below gives the figures that come nearest their rows. (Superseded by
+note 1.36, a rerun on the present cells.)
 
 .. list-table::
    :header-rows: 1
@@ -446,6 +452,14 @@ created its settings folder at the file-system root, so the script points
 HOME and XDG_RUNTIME_DIR into its work folder. It also empties its own work
 folder first, because the flow reuses results it finds there.
 
+Fillers are placed after detailed routing, so the router's markers cannot
+cover them. The script therefore runs the kit's KLayout decks on the final
+GDS, the main deck with all its tables and the maximal deck with the
+recommended rules, both flat on one thread, and adds their markers to the
+route violations. The 862 rules found no violation, at about 20 CPU s. The
+density and antenna decks are not run, because the block is no finished tile
+and OpenROAD's own antenna check already counts into the route violations.
+
 1.25 Output noise estimate
 --------------------------
 
@@ -503,3 +517,239 @@ and in moderate inversion it grows with the swing, so the lag at 50 MHz with
 an 80 MHz pole falls slightly from 0.2 Ib to 5 Ib. The 20 mV reading at
 100 MHz stays about 15 points above the transistors, whose own reading was
 still falling at the end of its hold (hf_drift).
+
+1.28 Floor current
+------------------
+
+The floor read 1.6 nA at slow, 11.8 nA at tt and 45.9 nA at fast in the
+model bench, and with the floor open the zero-input row still passed at tt
+and fast. Two causes were found. The floor's 1/100 and 1/32 ratios used
+devices of other lengths than the 5u/2u bias unit, so they followed the
+corner. The model bench's avg deck also fed IBIAS from 10 uA through
+100 Mohm with no bias diode on it, so IBIAS sat near 1 kV and the floor
+figures of that deck were not the macro's. The floor now divides the bias
+unit by counts of equal units (NMOS 5u/2u, PMOS 2u/2u), through a string of
+ten, a diode of four and a diode of twelve. The floor bench reads 13.0 nA
+at tt, 12.6 nA at slow and 13.6 nA at fast (schematic), so the zero-input
+Ib is about 0.10 uA at every corner. With the floor's output left open the
+bench reads 1.3 to 1.8 nA, and the floor fault now aims at the floor_current
+row. The model bench's avg deck has the macro's two IBIAS diodes. The kick
+is off 15 to 20 us after power-up at zero input and leaves at most 0.013 nA
+on ISA.
+
+1.29 Squarer at a shorter channel, ten seeds
+--------------------------------------------
+
+The squarer and bias-pair devices were taken to 30u/0.5u (W/L 60, a quarter
+of the gate area), with the low-level correction retuned. With 3 um
+resistors in place of 5 um the nominal law error at 10 MHz came to +0.5 %
+(tt), -1.2 % (slow) and +0.4 % (fast) at 20 mV, and within 0.7 % at 40 mV
+(conformance bench, schematic). Ten fast seeds then read up to 13.6 % at
+20 mV and 7.1 % from 40 to 200 mV, with a gain sigma of 11 %, and six of
+the ten drifted by more than 0.2 %/us at 40 mV, up to 0.73 %/us. The error
+follows each seed's pedestal mismatch, which at low level depends on the
+gate area alone, because gm/Id saturates in moderate inversion. Static
+sizing therefore cannot give both the 100 MHz rows and the ten-seed rows,
+and the squarer stays at 60u/1u. The record Conformance at 100 MHz,
+attempt 4, gives the runs.
+
+1.30 Exchange of the squarer halves
+-----------------------------------
+
+Two identical halves that exchange the main and replica roles at about
+12 MHz were built in schematic: per-half PMOS and NMOS copies in the
+transconductor whose gates switch between the load diodes and zero-signal
+references, drain switches to ISA and REP, the correction and the servo's
+sense steered to the replica half, and a current-starved ring at twice fx
+with a toggle stage (dorms_osc, 10.8 to 13.9 MHz over the corners and six
+crossings, duty error under 0.16 %). At tt the nominal conformance read
+-1.6 % at 20 mV with 1.05 % p-p ripple at 200 mV, and the exchange moved
+10.7 fC into a half at each edge against about 3 fC wanted.
+
+The exchange was not taken into the macro, because its simulation does not
+fit the sign-off. One 19.5 us conformance run took 13.2 CPU minutes at tt,
+about nine times the static core's. The oscillator alone needs about 3800
+time points a microsecond, and each exchange edge about 40 more in the
+core, against about 600 a microsecond for the whole static macro. The 33
+conformance runs alone would take some 26,000 CPU seconds, beyond the
+14,400 of a 30-minute CI run on 8 cores, before the trip seeds, the 100 MHz
+runs and the zero-input run, whose 2 ms would hold about 48,000 exchange
+edges. Looser tolerances stopped on "timestep too small" at IBIAS. The
+first reference of the transconductor also put 7 uA into both input nodes,
+because its one-finger copies of 4 um stood for 10 um fingers; references
+drawn with the fingers of the devices they stand for left 0.3 uA. The
+record Conformance at 100 MHz, attempt 5, gives the runs.
+
+1.31 Settled readings at 100 MHz
+--------------------------------
+
+The hf staircase read 20 and 40 mV on the way down from 100 mV, where the
+loop settles slowly, and the windows still drifted by 0.5 to 2.4 %/us. It
+now starts from zero input at 0.5 us and climbs through 20, 40, 100 and
+200 mV, and its 20 mV step is also the 100 MHz acquisition, which the
+acquisition bench no longer runs. 20 mV at fast overshoots near 10 us and
+sags back with a time constant near 0.7 us, and a hold to 14 us still read
+0.30 %/us (schematic, 60u/1u squarer with the n-well estimate). The 20 mV
+hold therefore runs to 15.5 us and the staircase to 24.5 us. The readings
+take a one-period moving average weighted by a Blackman taper across the
+window, which keeps at most 0.1 % of a ripple unrelated to the carrier and
+reads a level or a straight ramp as its plain mean.
+
+1.32 Headroom at 200 mV
+-----------------------
+
+M1 sits in a well tied to its source, so its VSD - Vov is V1 - ISA + |Vth|
+at every instant, and the array's drain margin is V1 - ISA + Vth. The
+headroom bench takes Vth from probe devices at the corner and reads both
+over the last microsecond at 200 mV peak. At slow (3.0 V, -40 C) M1 keeps
+509 mV and the array 427 mV (schematic). The replica's gate sits up to
+2 mV below V1, which is taken off its margin.
+
+1.33 Servo loop gain by Middlebrook's method
+--------------------------------------------
+
+The servo's output now has a port of its own (OUT), wired to SQIN at the top
+level. The servo bench cuts the loop there, at a cascoded current output,
+and combines a voltage injection in series with the port and a current
+injection into SQIN (Middlebrook), so the node's and the port's impedances
+drop out. The phase margin at zero input is 65.7 degrees at tt (crossover
+45.6 kHz) and 49.7 degrees at slow (88.0 kHz), and a 0.2 mV input step
+overshoots by 2.1 and 13.3 %, which a two-pole loop gives at 68.8 and
+55.0 degrees. At fast the loop gain at zero input is only 4.4 dB at 10 Hz,
+because the OTA's output device XMB is 94 mV out of saturation there, so
+the servo barely corrects at zero input (margin 120 degrees, no overshoot).
+The zero_input row holds all the same. The margins at 20 mV, 70 uA and
+200 mV are 71.9 to 75.7 degrees at every corner. The voltage injection alone
+had given 58.5 degrees at zero input (note 1.18), which was T(1 + r) + r
+and not a loop gain.
+
+1.34 Input node capacitance
+---------------------------
+
+The common-centroid squarer splits the wells of M1 and M1R in two parts
+each, 144.7 um² and 73.7 um of perimeter a node, about 47 fF at 0 V. The
+PSP model has no well, and the kit's Magic rules leave the well
+capacitance open, so the extracted dorms_sq carries none. The top level
+adds 29 fF on SQIN and on SQR as an estimate at their 2.2 V reverse bias,
+and the sq bench prints SQIN's capacitance at 14 uA: 399 fF with the
+estimate (tt, schematic). The split costs about 12 fF a node at 0 V
+against one well. The estimate raised the added error at 100 MHz and
+100 mV to 3.4 % at slow (schematic), within the 5 % of its row.
+
+
+1.35 Squarer at 40u/0.67u
+-------------------------
+
+Between the 30u/0.5u of note 1.29 and the present 60u/1u, the squarer and
+bias-pair devices were run at 40u/0.67u ng=4 with 4 um correction
+resistors (schematic, n-well estimate on SQIN). The nominal 20 mV law error
+at 10 MHz came to -0.3 % (tt), -2.3 % (slow) and -0.1 % (fast). At 100 MHz
+and fast, 40 to 200 mV held at 4.7 % but 20 mV read -15.0 %, so the
+input-node capacitance this size saves is too little for the 20 mV row.
+With the ten seeds the conformance rows held (20 mV up to 8.3 % at slow),
+but two fast seeds drifted by up to 0.38 %/us at 40 mV, and one slow seed
+did not trip inside the trip bench's search range, so the locked rows
+conformance_drift and trip_100ua were lost. The squarer stays at 60u/1u.
+The record Conformance at 100 MHz, attempt 6, gives the runs and names the
+sizing not tried.
+
+1.36 Corner crossings on the present cells
+------------------------------------------
+
+``make crossings`` ran again on the present cells (the same-unit floor, the
+servo with its own output port, the n-well estimate on SQIN and SQR, and
+the common-centroid squarer), once without mismatch at each of the six
+crossings, on the extracted core, in about 1320 s of wall time with other
+runs sharing the machine. The table gives the figures that come nearest
+their rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_low_hot
+     - ff_cold
+     - ss_cold_contention
+     - ff_wcs_passives
+     - ss_bcs_passives
+   * - Gm (0.9 to 1.1 mS)
+     - 0.905
+     - 1.052
+     - 1.154
+     - 0.985
+     - 0.966
+     - 1.078
+   * - conformance at 20 mV (%)
+     - 1.12
+     - 0.86
+     - 2.55
+     - 3.80
+     - 2.24
+     - 0.48
+   * - conformance from 40 to 200 mV (%)
+     - 0.70
+     - 1.14
+     - 1.10
+     - 1.82
+     - 0.91
+     - 0.96
+   * - worst conformance drift (%/us)
+     - 0.158
+     - 0.009
+     - 0.010
+     - 0.032
+     - 0.050
+     - 0.011
+   * - servo margin at zero input (degrees)
+     - 85.9
+     - 142.1
+     - 45.1
+     - 48.8
+     - 70.3
+     - 58.9
+   * - overshoot of the servo's 0.2 mV step (%)
+     - 0.00
+     - 0.23
+     - 17.1
+     - 14.8
+     - 0.61
+     - 5.15
+   * - servo loop gain at 10 Hz, zero input (dB)
+     - 16.8
+     - 1.4
+     - 73.4
+     - 73.7
+     - 64.6
+     - 69.3
+   * - VOUT at zero input (mV)
+     - 1.06
+     - 2.50
+     - 0.26
+     - 0.24
+     - 0.51
+     - 0.50
+   * - SQIN capacitance at 14 uA (fF)
+     - 400
+     - 412
+     - 402
+     - 390
+     - 406
+     - 396
+   * - test source level error (%)
+     - 1.38
+     - 1.06
+     - 0.42
+     - 0.44
+     - 0.82
+     - 0.46
+
+Every row holds at every crossing except the transconductor's Gm at ff_cold,
+as in note 1.19. The ss_hot drift of note 1.19 is now 0.158 %/us, inside
+its 0.2. The servo's margin at zero input now comes from Middlebrook's
+injection (note 1.33), and its least value, 45.1 degrees at ff_cold, holds
+the 45-degree row with a 17 % step overshoot. At ff_low_hot (3.0 V, 85 C)
+the servo has almost no loop gain at zero input, because its OTA's output
+device is out of saturation (ota_headroom_zero_mv -117.5), as at the fast
+corner (note 1.33), and VOUT at zero input still reads 2.50 mV, inside its
+0.1 to 5 mV.

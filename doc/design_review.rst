@@ -152,7 +152,11 @@ the circuit.
        ten-seed run is reported in the datasheet, and dynamic matching (S3) is
        the remedy if it is needed.
      - zero_input without mismatch. The ten-seed zero-input reading in the
-       datasheet.
+       datasheet (DORMS true RMS-to-DC detector, section 7), from
+       ``signoff sim signoff/dorms.toml zero_input --samples 10`` at tt, slow
+       and fast on the extracted core: 0.12 to 1.09 mV (tt), 0.10 to
+       1.02 mV (slow) and 0.14 to 6.18 mV (fast), where seed 7 settles above
+       the 5 mV of the row, which is judged without mismatch.
    * - R13. Model row blind to the square law
      - model_agreement at 200 mV would pass a model that lacks the
        moderate-inversion law.
@@ -295,7 +299,7 @@ gives each finding in the same form as section 2.
        to about 230 kHz at 20 mV (about 44°) and past both poles at zero
        input.
      - serious
-     - The servo's tail is a copy of Ib taken from MID. At zero input a transit zero of the 80 um long input pair sat on the crossover at slow, so the pair is now 16u/40u. The phase margin is 58.5 degrees or more at zero input and 72.6 degrees or more at 20 mV, 70 uA and 200 mV at every corner.
+     - The servo's tail is a copy of Ib taken from MID. At zero input a transit zero of the 80 um long input pair sat on the crossover at slow, so the pair is now 16u/40u. The 58.5 degrees once given at zero input came from a voltage injection at a port that is both the servo's sense input and its output, and is superseded (G2). Measured by Middlebrook's method the margin is 65.7 degrees at tt and 49.7 degrees at slow at zero input, and 71.9 to 75.7 degrees at 20 mV, 70 uA and 200 mV at every corner (servo bench, schematic).
      - servo, phase margin at zero input, 20 mV, 70 uA and 200 mV.
    * - V4. Cz in rows normalised at 10 MHz
      - 200 mV at 100 MHz at fast. A Cz tuned at slow adds a 5.4-point spread
@@ -311,3 +315,141 @@ gives each finding in the same form as section 2.
      - Conformance runs as one rising staircase with 2 ns steps, trip uses five settled points with the bench clock stopped between them, whole_test runs TCLK at 20 MHz at reltol 1e-3, the five longest benches solve with KLU, the drawn blocks' configurations run beside the macro's, and each bench's CPU time is noted beside it in the sign-off configuration.
      - The CPU budget of each bench and the measured CI wall time, in the
        README.
+
+4. Review of the drawn core and of its revision
+===============================================
+
+The drawn core was measured with benches beside the landed cells, and the
+revision that would exchange the roles of the squarer halves was then read
+again. G1 to G9 come from those measurements and W1 to W5 from the reading
+of the revision. Their figures are runs, not hand estimates. The exchange
+of roles was built and run in schematic but is not in the macro, because its
+simulation does not fit the sign-off run (DORMS design notes, section 1.30).
+W1, W3 and W5 therefore guard a circuit that is not built, and stay open
+with it under the pending item dynamic_matching. W4 guards the second range,
+which is not built either (pending item second_range).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1. Floor barely sets the zero-input state
+     - The floor branch open: VOUT at zero input still read 0.21 mV (tt) and
+       1.05 mV (fast) against 0.1 to 5 mV, and 0.094 mV at slow, so the
+       planted fault was caught at one corner by 6 uV. The floor current read
+       1.6, 11.8 and 45.9 nA at slow, tt and fast.
+     - serious
+     - The floor divides the 5u/2u bias unit by counts of equal units, so it
+       reads 13.0, 12.6 and 13.6 nA at tt, slow and fast (floor bench,
+       schematic), a zero-input Ib near 0.10 uA at every corner. The model
+       bench's avg deck now has the macro's IBIAS diodes.
+     - floor_current (6.25 to 31 nA), floor_kick_leak and floor_drift at
+       every corner. The planted fault floor_open fails floor_current.
+   * - G2. Servo margin at zero input not a loop-gain figure
+     - Zero input at fast and slow. The injection in series with a port that
+       is both sense input and output measured T(1 + r) + r.
+     - serious
+     - The servo has an output port of its own, and the bench combines a
+       voltage and a current injection there (Middlebrook), with a 0.2 mV
+       step at zero input as a cross-check. At tt and slow the step's
+       overshoot agrees with the margin within 3 to 5 degrees. At fast the
+       loop gain at zero input is only 4.4 dB, because the OTA's output
+       device is out of saturation there: the servo barely corrects at zero
+       input, and zero_input holds without it.
+     - servo_stability at zero input, 20 mV, 70 uA and 200 mV.
+       servo_step_margin (overshoot of the step, 23 % or less).
+   * - G3. n-well of M1 loads SQIN unseen
+     - Every 100 MHz row. The PSP model has no well and the kit's Magic
+       rules leave the well capacitance open.
+     - serious
+     - An estimate of 29 fF on SQIN and on SQR beside the top-level cell,
+       from the drawn wells (144.7 um², 73.7 um of perimeter a node) at
+       their 2.2 V reverse bias. The extraction stays open as a tool row.
+     - sq bench, input_cap_14ua_ff (399 fF at tt, schematic). The 100 MHz
+       rows. Pending item nwell_extraction.
+   * - G4. M1 and M1R not common-centroid
+     - A gradient across dorms_sq, which the ten seeds do not model.
+     - serious
+     - dorms_sq is redrawn common-centroid, the M1 and M1R wells split in
+       halves about the bias pair with end dummies (XDUM1 to XDUM8 in the
+       schematic). No bench applies a gradient, so the gain from the
+       centroid is not measured.
+     - dorms_sq drc, lvs and pex in the sign-off run. Layout figure in the
+       datasheet.
+   * - G5. hf staircase read on the way down
+     - 20 mV at 100 MHz, fast: the window still drifted by 0.5 to 2.4 %/us.
+     - serious
+     - The staircase starts at zero input and climbs through 20, 40, 100 and
+       200 mV, with the 20 mV hold to 15.5 us. Its 20 mV step is also the
+       100 MHz acquisition.
+     - hf_drift and acquisition_100mhz.
+   * - G6. Headroom at 3.0 V, -40 C and 200 mV never judged
+     - Slow corner at 200 mV peak, Ib near 141 uA.
+     - minor
+     - The headroom bench prints M1's source-drain voltage against its
+       overdrive and the array drains against V1, with Vth from probe
+       devices: 509 and 427 mV at slow (schematic).
+     - headroom (at least 0 mV) and headroom_drift at every corner.
+   * - G7. Drawn blocks' rows at tt only
+     - Every row of dorms_avg and dorms_out ran with ten samples, that is at
+       tt only, with typical passives.
+     - minor
+     - Rows without mismatch at tt, slow and fast beside the ten-seed rows:
+       ib8a_ratio_nominal and ib8b_ratio_nominal (2 % or less), and
+       mirror_ratio_nominal and load_ratio_nominal. The squarer's row
+       replica_not_weaker runs at every corner.
+     - dorms_avg, dorms_out and dorms_sq sign-off runs.
+   * - G8. logic_route counts only the router's markers
+     - Fillers placed after detailed routing, with no kit DRC on the final
+       GDS.
+     - minor
+     - The flow runs the kit's KLayout DRC on the final GDS, adds its
+       markers to the route violations and prints them on their own.
+     - logic_route, and drc_violations printed by logic_flow.
+   * - G9. 100 MHz rows out of reach on other devices
+     - The three attempt records used 40u/1u or 80u/0.5u squarers.
+     - serious
+     - W/L 60 was tried at 0.5 um (30u/0.5u) and 0.67 um (40u/0.67u), and the
+       exchange of roles at 0.45 um. Both static sizes met 20 mV at 100 MHz
+       only at the cost of the ten-seed rows at 10 MHz, and the exchange did
+       not fit the sign-off's CPU time, so the squarer stays at 60u/1u.
+     - Records Conformance at 100 MHz, attempts 4, 5 and 6. Rows
+       conformance_100mhz_40_200 and conformance_100mhz_20, pending.
+   * - W1. Exchange stopped in normal operation
+     - TEST_EN low with an exchange clock from the sequencer.
+     - serious
+     - In the schematic built, the clock came from dorms_osc in the VDDA
+       domain with a toggle stage, running in both modes. Not in the macro.
+     - Open with dynamic_matching. The oscillator's frequency was printed at
+       three corners and six crossings in that schematic (10.8 to
+       13.9 MHz).
+   * - W2. Series switch at the transconductor output
+     - 20 mV at 100 MHz, fast, with 100 to 180 fF more on the input path.
+     - serious
+     - The macro has no switch on the signal path. The exchange built in
+       schematic steered the gates of per-half copies in the transconductor
+       and had no series switch either.
+     - The 100 MHz rows at every corner. sq bench, input_cap_14ua_ff.
+   * - W3. Exchange ripple at 200 mV
+     - 200 mV at 10 MHz, fast, with a seed of 2 %, at fx below about 7 MHz.
+     - serious
+     - The ripple row now also runs with the ten seeds at every corner. The
+       static core has no exchange ripple; the exchange built in schematic
+       ran at 10.8 to 13.9 MHz.
+     - ripple_seeds (4 % p-p, ten seeds, tt, slow and fast).
+   * - W4. Cav2 held through a resistor to REP
+     - The second range's holding current entering REP.
+     - serious
+     - The second range is not built.
+     - Open with second_range.
+   * - W5. Transfer charge folds with the input
+     - fin an even multiple of fx, 20 mV.
+     - serious
+     - The exchange built in schematic moved 10.7 fC a half at each edge,
+       against about 3 fC wanted. Not in the macro, so there is no fold.
+     - Open with dynamic_matching, pending items fold and exchange_fault.

@@ -79,7 +79,7 @@ with ten mismatch seeds a corner where the row asks for them. The datasheet
 | model against transistors, conformance at 10 MHz and 200 mV | at most 1.5 % | 0.37 % | fast | model |
 | model at crest factor 3 (stretch), 10 MHz bursts of two cycles | at most 5 % | 14.1 % (missed) | slow | model |
 | sequencer testbench failures, reset test unknown outputs | 0 | 0 and 0 | | RTL |
-| sequencer flow: route violations, worst slack slow / fast at 20 MHz | 0, at least 0 ns | 0, 0.306 / 0.100 ns | | routed layout |
+| sequencer flow: route and kit DRC violations, worst slack slow / fast at 20 MHz | 0, at least 0 ns | 0, 0.306 / 0.100 ns | | routed layout |
 
 The drawn blocks' own configurations, each simulating its block alone from
 its extracted layout, gave the figures below in the same run.
@@ -129,7 +129,7 @@ stay outside CI unless the table says otherwise.
 | `make layout` | the GDS of the drawn blocks into build/layout/, and a picture of each into doc/figures/ |
 | `make model` | the model bench at one corner (CORNER=tt by default) into build/model/, with the fitted parameters in parameters.json |
 | `make logic` | the sequencer's self-checking testbench and its reset test in Icarus, the runs of the rows logic_bench and logic_reset |
-| `make flow` | the sequencer through the stock OpenROAD flow into build/flow/, as the bench logic_flow does, in about 70 s on two threads |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow/, as the bench logic_flow does, and the kit's DRC on its GDS, in about 90 s |
 | `make crossings` | the block benches at the six corner crossings into build/crossings/table.txt |
 | `make bandwidth` | the 100 MHz level staircase at 10 to 100 MHz at tt, slow and fast into build/bandwidth/table.txt |
 | `make noise` | the output noise, estimated from .noise, at zero input and at 20, 100 and 200 mV peak into build/noise/table.txt (tt, or NOISE_CORNERS="tt slow fast"), in about a minute a corner |
