@@ -24,14 +24,16 @@ gain is a resistor ratio times Gm·Rdeg.
 Three details set the accuracy. Both gates of the replica sit about 2 mV
 beyond their counterparts in the main squarer, in two equal halves, which
 cancels the moderate-inversion excess of the law at low level without moving
-the replica's input node SQR. An offset servo with a crossover of 90 to 105 kHz
+the replica's input node SQR. An offset servo with a crossover of 90 to 103 kHz at a reading
 nulls the mean current into SQIN by comparing SQIN with SQR, which sits where
 SQIN does at zero input, and its tail is a copy of Ib, so its loop gain does
-not follow the level. A floor current of about 12 nA holds the loop alive at
+not follow the level. A floor current of about 13 nA holds the loop alive at
 zero input, and a power-on kick that turns itself off near Ib = 6 nA starts
 it.
 
-The loop averages over a time constant of about 0.3 us at 100 mV peak, longer
+The loop averages over a time constant of about 0.3 to 0.37 us at 100 mV
+peak (63 % step time 0.28 us in the model, ISA time constant 0.37 us at
+Ib = 70 uA in the model bench of the run named in section 7), longer
 at low level. The reading therefore follows envelope changes slower than a
 few MHz, and a signal whose envelope moves at 0.2 to 1.4 MHz reads as the
 mean of its local RMS rather than its true RMS. This suits an AGC loop that
@@ -143,14 +145,14 @@ figures.
 -------------------
 
 The highest IF frequency at which each level holds its conformance limit is
-given below for each corner. The staircase of 100, 40, 20 and 200 mV peak was
-read at 10, 20, 30, 50, 70 and 100 MHz on the extracted core without
-mismatch, and every reading was normalised at 100 mV peak and 10 MHz of its
-own corner. A level is listed at the highest swept frequency up to which it
-held its limit with a settled reading (drift of 0.2 %/us or less) at every
-swept frequency. The error at that frequency is given in parentheses. The
-figures were made by ``make bandwidth`` on commit f8f3a43, whose circuit this
-revision keeps.
+given below for each corner. The bandwidth bench's staircase of 100, 40, 20
+and 200 mV peak was read at 10, 20, 30, 50, 70 and 100 MHz on the extracted
+core without mismatch, and every reading was normalised at 100 mV peak and
+10 MHz of its own corner. A level is listed at the highest swept frequency up
+to which it held its limit with a settled reading (drift of 0.2 %/us or less)
+at every swept frequency. The error at that frequency is given in
+parentheses. The figures were made by ``make bandwidth`` on the circuit of
+commit 2cdf847 (4050 CPU seconds).
 
 .. list-table::
    :header-rows: 1
@@ -160,29 +162,56 @@ revision keeps.
      - slow
      - fast
    * - 20 mV peak (limit 10 %)
-     - 50 MHz (-8.7 %)
-     - 50 MHz (-9.2 %)
-     - 30 MHz (-3.7 %)
+     - 30 MHz (-3.8 %)
+     - 30 MHz (-5.5 %)
+     - 30 MHz (-4.3 %)
    * - 40 mV peak (limit 5 %)
-     - 50 MHz (-2.9 %)
-     - 50 MHz (-3.4 %)
-     - 50 MHz (-3.2 %)
+     - 50 MHz (-3.5 %)
+     - 50 MHz (-3.9 %)
+     - 50 MHz (-4.0 %)
    * - 100 mV peak (limit 5 %)
-     - 100 MHz (-4.8 %)
-     - 100 MHz (-2.9 %)
-     - 70 MHz (-2.7 %)
+     - 70 MHz (-2.1 %)
+     - 100 MHz (-3.6 %)
+     - 70 MHz (-3.1 %)
    * - 200 mV peak (limit 5 %)
-     - 100 MHz (-3.2 %)
-     - 100 MHz (-0.9 %)
-     - 70 MHz (-2.9 %)
+     - 100 MHz (-3.6 %)
+     - 100 MHz (-1.2 %)
+     - 70 MHz (-3.1 %)
 
-At the next swept frequency 20 mV reads -17.8 % (tt) and -16.5 % (slow) at
-70 MHz and -10.6 % at 50 MHz (fast), and 40 mV reads -6.2 to -8.0 % at
-70 MHz. At the fast corner 100 and 200 mV read -7.0 % and -6.0 % at 100 MHz.
-The 20 mV readings at 100 MHz, 40 mV at 100 MHz at tt and fast, and 20 and
-40 mV at 70 MHz at fast were still falling by 0.20 to 2.4 %/us, so their
-settled errors are larger still. Frequencies between the swept points were
-not resolved, and mismatch adds to these nominal figures as in section 3.1.
+The same run read, at 100 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - slow
+     - fast
+   * - 20 mV peak
+     - -41.6 % (unsettled)
+     - -36.9 % (unsettled)
+     - -48.9 % (unsettled)
+   * - 40 mV peak
+     - -18.7 % (unsettled)
+     - -15.8 %
+     - -22.8 % (unsettled)
+   * - 100 mV peak
+     - -5.7 %
+     - -3.6 %
+     - -8.1 %
+   * - 200 mV peak
+     - -3.6 %
+     - -1.2 %
+     - -6.4 %
+
+At 50 MHz 20 mV reads -10.4 % (tt), -10.7 % (slow) and -12.6 % (fast), just
+beyond its limit. This bench falls from 100 mV to 40 and 20 mV, where the
+loop settles slowly, so its 100 MHz readings at low level still drift. The
+sign-off's hf bench climbs from zero input instead and holds each level
+until it has settled (section 3.1). The previous revision held 20 mV to
+50 MHz at tt and slow; this one carries the n-well estimate of 29 fF on SQIN
+(section 7), which the previous one did not. Frequencies between the swept points were not
+resolved, and mismatch adds to these nominal figures as in section 3.1.
 
 3.3 Averaging time
 ------------------
@@ -220,7 +249,7 @@ tt times and within 11 % of its -3 dB frequencies.
 
 On the transistors (extracted core, tt, slow and fast), 20 mV peak enters a
 5 % band of its final reading from zero input within 1.4 to 3.2 us at 10 MHz
-and 5.1 to 8.8 us at 100 MHz (acquisition bench), and after a step from 100
+(acquisition bench) and 7.0 to 10.2 us at 100 MHz (hf bench), and after a step from 100
 to 140 mV peak the reading settles within 0.5 % in 0.58 to 0.70 us (loop_step
 bench).
 
@@ -243,8 +272,8 @@ the level's value: the noise current at SQIN beside the carrier, folded into
 Ib, the baseband noise of the loop core, and the output stage. The rppd
 units make their thermal noise in .noise (one load unit reads within 0.03 %
 of 4kTR). The figures come from ``make noise`` with NOISE_CORNERS set to tt,
-slow and fast, nominal, on the extracted core, integrated from 1 kHz to
-100 MHz.
+slow and fast, nominal, on the extracted core of commit 2cdf847, integrated
+from 1 kHz to 100 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -254,12 +283,12 @@ slow and fast, nominal, on the extracted core, integrated from 1 kHz to
      - slow
      - fast
    * - zero input, uV rms
-     - 18.3
-     - 16.2
+     - 18.1
+     - 15.2
      - 20.5
    * - 20 mV peak at 10 MHz, uV rms (% of reading)
      - 140 (0.136)
-     - 139 (0.125)
+     - 140 (0.125)
      - 135 (0.145)
    * - 100 mV peak at 10 MHz, uV rms (% of reading)
      - 314 (0.061)
@@ -307,48 +336,48 @@ of section 7.
      - fast model
      - fast transistors
    * - 20 mV
-     - -0.11
-     - -1.18
-     - -2.42
-     - -3.42
-     - 0.85
-     - -0.82
+     - -0.10
+     - -1.31
+     - -2.26
+     - -3.57
+     - 0.30
+     - -0.94
    * - 40 mV
-     - 0.28
-     - -0.36
-     - -1.05
-     - -1.61
-     - 1.08
-     - 0.14
+     - 0.29
+     - -0.41
+     - -0.99
+     - -1.67
+     - 0.88
+     - 0.09
    * - 70 mV
      - 0.21
-     - -0.02
-     - -0.29
-     - -0.48
-     - 0.53
-     - 0.21
+     - -0.04
+     - -0.28
+     - -0.50
+     - 0.47
+     - 0.20
    * - 140 mV
-     - -0.27
-     - -0.14
-     - 0.13
+     - -0.28
+     - -0.13
+     - 0.11
      - 0.25
-     - -0.58
-     - -0.38
+     - -0.54
+     - -0.37
    * - 200 mV
      - -0.76
-     - -0.54
-     - 0.02
+     - -0.53
+     - 0.00
      - 0.17
-     - -1.42
-     - -1.05
+     - -1.35
+     - -1.04
 
-At 200 mV the model agrees within 0.22 % (tt), 0.14 % (slow) and 0.37 %
-(fast) of reading, against the limit of 1.5 %, and at 20 mV within 1.08, 1.00
-and 1.67 %. At 100 MHz and 100 mV peak the model reads -2.5 % (tt), -1.0 %
-(slow) and -4.0 % (fast) against its 10 MHz reading, where the transistors
-read -4.8, -2.8 and -7.0 %, so the model is 1.9 to 2.9 points optimistic
-there. At 20 mV and 100 MHz it reads -21 % (tt), against -36 % on the
-transistors, whose reading was still falling at the end of its hold.
+At 200 mV the model agrees within 0.23 % (tt), 0.18 % (slow) and 0.31 %
+(fast) of reading, against the limit of 1.5 %, and at 20 mV within 1.21, 1.31
+and 1.24 %. At 100 MHz and 100 mV peak the model reads -2.6 % (tt), -1.1 %
+(slow) and -4.2 % (fast) against its 10 MHz reading, where the transistors
+read -5.7, -3.6 and -8.1 %, so the model is 2.6 to 3.9 points optimistic
+there. At 20 mV and 100 MHz it reads -23 % (tt, ``make records``), against
+about -42 % on the transistors (hf bench, settled).
 
 3.6 Crest factor
 ----------------
@@ -390,7 +419,7 @@ of duty D has a crest factor of sqrt(2/D).
      -
 
 With a 100 MHz carrier the envelope can move faster, and the model (which
-at 100 MHz reads 1.9 to 2.9 points above the transistors, section 3.5) gives:
+at 100 MHz reads 2.6 to 3.9 points above the transistors, section 3.5) gives:
 crest factor 3 reads -6.9 % at 1.9 MHz, -1.6 % at 5.6 MHz and -1.1 % at
 11 MHz, and crest factor 4 reads -20 % at 1 MHz and -9.3 % at 2.1 MHz. The specification's stretch row, 5 % at crest factor 3,
 is judged on a 10 MHz sine in bursts of two cycles in nine (envelope
@@ -619,12 +648,34 @@ The following are known and open in this revision.
 
 - 20 and 40 mV do not hold their conformance limits at 100 MHz, and at the
   fast corner neither do 100 and 200 mV. The squarer's input pole falls with
-  Ib, and the squarer's own capacitance dominates SQIN. On the extracted core
-  with 60u/1u squarer devices, 40 mV reads -13.2 % (slow) to -19.4 % (fast)
-  and 20 mV -31.6 % to -43.2 % at 100 MHz. Section 3.2 gives the highest
-  frequency at which each level holds its limit. Exchanging the roles of the
-  main and replica squarers, which would make smaller squarer devices usable,
-  is not built.
+  Ib, and the squarer's own capacitance, with its n-well, dominates SQIN
+  (about 400 fF at 14 uA). Section 3.1 gives the 100 MHz figures of the
+  sign-off run and section 3.2 the highest frequency at which each level
+  holds its limit.
+- The main and replica squarers do not exchange roles. Squarer devices of
+  the same W/L at a shorter channel cut SQIN's capacitance enough for 20 mV
+  at 100 MHz (30u/0.5u read -4.8 % at fast), but their pedestal mismatch
+  then loses the ten-seed rows at 10 MHz, so the macro keeps 60u/1u
+  devices. Two halves that exchange the main and replica roles would average
+  that mismatch out. They were built and run in schematic, exchanging at
+  10.8 to 13.9 MHz over the corners from an oscillator of their own in the
+  VDDA domain with a toggle stage for 50 % duty. That frequency lies above
+  8 MHz: by the design review's estimate the exchange ripple at 200 mV of a
+  seed with 2 % mismatch is 2.9 % p-p at 7 MHz and 5.4 % at 5 MHz, on top of
+  0.6 % of signal ripple, against a 4 % limit.
+  The exchanged core read -1.6 % at 20 mV and 10 MHz with 1.05 % ripple at
+  tt, but moved 10.7 fC at each exchange against about 3 fC wanted, and its
+  simulation took about nine times the static core's CPU time, more than the
+  sign-off run can give it. The design notes (sections 1.29, 1.30 and 1.35)
+  and the records of attempts 4 to 6 on the 100 MHz rows give the runs.
+- The n-well capacitance of the squarer's M1 devices is carried by an
+  estimate beside the top level (29 fF on SQIN and on SQR), because neither
+  the PSP model nor the kit's extraction carries it.
+- At zero input the reading with mismatch spreads beyond the zero-input row,
+  which is judged without mismatch: ten seeds read 0.12 to 1.09 mV at tt,
+  0.10 to 1.02 mV at slow and 0.14 to 6.18 mV at fast, where one seed
+  settles above 5 mV (``signoff sim signoff/dorms.toml zero_input --samples
+  10`` on the extracted core at each corner).
 - The transconductor's Gm reads 1.154 mS at ff, 3.3 V, -40 C with bcs
   passives, above its 1.1 mS window (corner crossings, nominal).
 - The 8:1 ratio of the averaging array misses its block budget with ten
@@ -635,12 +686,13 @@ The following are known and open in this revision.
   RMS (section 3.3), and crest factor 3 on a 10 MHz carrier reads 14 % low with
   a 1.1 MHz envelope, against the 5 % stretch row (section 3.6).
 - The behavioural model agrees with the transistors within 0.4 % at 200 mV
-  and 10 MHz, but reads 1.9 to 2.9 points high at 100 mV and 100 MHz and
-  about 15 points high at 20 mV and 100 MHz (section 3.5).
+  and 10 MHz, but reads 2.6 to 3.9 points high at 100 mV and 100 MHz and
+  about 19 points high at 20 mV and 100 MHz at tt (section 3.5).
 - The output noise is an estimate from .noise at a held operating point, not
   a simulation of the large-signal, clocked circuit.
 
 The figures of sections 3.1, 3.5 and 5 come from ``signoff run
 signoff/dorms.toml`` as ``.ci/run`` ran it on a clean clone of commit
-02a7df0, and the model records of sections 3.3, 3.6 and 6.1 from ``make
-records`` on the parameters of that run. Section 3.2 names its own run.
+2cdf847, and the model records of sections 3.3, 3.6 and 6.1 from ``make
+records`` on the parameters of that run. Sections 3.2 and 3.4 name their own
+runs.

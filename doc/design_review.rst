@@ -299,7 +299,7 @@ gives each finding in the same form as section 2.
        to about 230 kHz at 20 mV (about 44°) and past both poles at zero
        input.
      - serious
-     - The servo's tail is a copy of Ib taken from MID. At zero input a transit zero of the 80 um long input pair sat on the crossover at slow, so the pair is now 16u/40u. The 58.5 degrees once given at zero input came from a voltage injection at a port that is both the servo's sense input and its output, and is superseded (G2). Measured by Middlebrook's method the margin is 65.7 degrees at tt and 49.7 degrees at slow at zero input, and 71.9 to 75.7 degrees at 20 mV, 70 uA and 200 mV at every corner (servo bench, schematic).
+     - The servo's tail is a copy of Ib taken from MID. At zero input a transit zero of the 80 um long input pair sat on the crossover at slow, so the pair is now 16u/40u. The 58.5 degrees once given at zero input came from a voltage injection at a port that is both the servo's sense input and its output, and is superseded (G2). Measured by Middlebrook's method in the CI run of commit 2cdf847 (servo bench, schematic servo with the extracted squarer), the margin at zero input is 64.0 degrees at tt, 49.2 at slow and 108.4 at fast, and 71.9 to 75.7 degrees at 20 mV, 70 uA and 200 mV at every corner.
      - servo, phase margin at zero input, 20 mV, 70 uA and 200 mV.
    * - V4. Cz in rows normalised at 10 MHz
      - 200 mV at 100 MHz at fast. A Cz tuned at slow adds a 5.4-point spread
