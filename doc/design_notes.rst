@@ -753,3 +753,25 @@ the servo has almost no loop gain at zero input, because its OTA's output
 device is out of saturation (ota_headroom_zero_mv -117.5), as at the fast
 corner (note 1.33), and VOUT at zero input still reads 2.50 mV, inside its
 0.1 to 5 mV.
+
+1.37 Zero input with mismatch, and the 100 MHz acquisition at fast
+-------------------------------------------------------------------
+
+``signoff sim signoff/dorms.toml zero_input --samples 10`` on the extracted
+core read VOUT at zero input from 0.12 to 1.09 mV at tt and 0.10 to 1.02 mV
+at slow, but 0.14 to 6.18 mV at fast, where seed 7 settles above the 5 mV
+of the zero_input row (judged without mismatch). The design review, entry
+R12, gives the expected cause: in weak inversion at zero input the
+squarer's mismatch alone can hold the loop at a floor of a few uA. That
+seed's operating point was not traced. No static sizing removes it; the
+exchange of the squarer halves would, and it is not in the macro (note
+1.30). The seed is reported in the datasheet.
+
+In the CI run of commit 2cdf847 the hf bench acquired 20 mV at 100 MHz
+from zero input in 9.0 us (tt), 7.0 us (slow) and 10.16 us (fast), so the
+project row acquisition_100mhz misses by 0.16 us at fast. The n-well
+estimate on SQIN lowers the input pole, so at 20 mV and 100 MHz most of the
+signal current charges SQIN and the loop leaves its floor slowly. The cure
+is the same as for the 100 MHz conformance rows, a smaller squarer, which
+attempts 4 and 6 showed the ten-seed rows cannot afford; the row stays
+pending.
